@@ -1,0 +1,5 @@
+import sys
+
+from coincidencetiler.cli import main
+
+sys.exit(main())

@@ -1,0 +1,106 @@
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from coincidencetiler import kits
+from coincidencetiler.primitives import CELLS, cell
+from coincidencetiler.writers import gds, spice
+
+PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
+
+
+class BuildError(Exception):
+    pass
+
+
+def si(text, unit_scale, name):
+    """A value such as 12f or 0.5u in the given unit (1e-15 for fF, 1e-6 for um); a bare number is in that unit."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise BuildError(f"--{name} {text!r} is not a number")
+    value, prefix = float(match[1]), match[2]
+    return value if not prefix else value * PREFIXES[prefix] / unit_scale
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise BuildError(message)
+
+
+def parser():
+    top = Parser(prog="coincidencetiler", description="matched primitives for time-domain flash-ADC slices")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    build = commands.add_parser("build", help="write the netlist and GDS of one cell under OUT/KIT")
+    build.add_argument("--kit", required=True)
+    build.add_argument("--cell", required=True)
+    build.add_argument("--params", type=Path, help="TOML file of the cell's parameters")
+    build.add_argument("--c", help="capacitor, 12f or a bare number in fF")
+    build.add_argument("--diode-w", help="diode width, 1u or a bare number in um")
+    build.add_argument("--diode-l", help="diode length")
+    build.add_argument("--switch-w", help="switch width")
+    build.add_argument("--switch-l", help="switch length")
+    build.add_argument("--units", type=int, help="capacitor units a side (ct_mim_pair)")
+    build.add_argument("--out", type=Path, default=Path("build"))
+    return top
+
+
+def read_params(path):
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise BuildError(f"can't read the parameter file {path}: {problem.strerror}")
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as problem:
+        raise BuildError(f"the parameter file {path} is not valid TOML: {problem}")
+    if not table:
+        raise BuildError(f"the parameter file {path} holds no parameter")
+    return table
+
+
+def given(args):
+    params = read_params(args.params) if args.params else {}
+    for option, name, scale in (("c", "c_ff", 1e-15), ("diode_w", "diode_w", 1e-6), ("diode_l", "diode_l", 1e-6),
+                                ("switch_w", "switch_w", 1e-6), ("switch_l", "switch_l", 1e-6)):
+        value = getattr(args, option)
+        if value is not None:
+            params[name] = si(value, scale, option.replace("_", "-"))
+    if args.units is not None:
+        params["units"] = args.units
+    return params
+
+
+def build(args):
+    kit = kits.load(args.kit)
+    module = cell(args.cell)
+    params = given(args)
+    known = set(module.DEFAULTS)
+    if "c_ff" in params and "c_ff" not in known:
+        raise BuildError(f"cell {args.cell} takes no capacitor")
+    record = module.build(kit, params)
+    netlist = spice.netlist(record)
+    layout = gds.layout(record)
+
+    folder = args.out / kit.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{record.cell}.spice").write_text(netlist)
+    layout.write(str(folder / f"{record.cell}.gds"))
+    return folder
+
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+        folder = build(args)
+    except (BuildError, kits.KitError, ValueError) as problem:
+        print(f"coincidencetiler: error: {problem}", file=sys.stderr)
+        return 2
+    print(f"wrote {folder}/{args.cell}.spice and {folder}/{args.cell}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

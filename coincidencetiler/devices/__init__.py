@@ -1,0 +1,9 @@
+from coincidencetiler.devices import mim, mos
+
+GENERATORS = {"nfet": mos, "mim": mim}
+
+
+def generator(kind):
+    if kind not in GENERATORS:
+        raise ValueError(f"no generator for device kind {kind}")
+    return GENERATORS[kind]

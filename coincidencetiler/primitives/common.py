@@ -1,0 +1,36 @@
+from coincidencetiler.geometry import Box
+
+
+def positive(params, names):
+    for name in names:
+        value = params[name]
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ValueError(f"parameter {name} must be a number, not {value!r}")
+        if not value > 0:
+            raise ValueError(f"parameter {name} must be positive, not {value:g}")
+
+
+def merged(defaults, given):
+    unknown = set(given) - set(defaults)
+    if unknown:
+        raise ValueError(f"unknown parameter {sorted(unknown)[0]}; known: {', '.join(sorted(defaults))}")
+    return {**defaults, **given}
+
+
+def snap(value, grid=5):
+    return value // grid * grid
+
+
+def plate_clearance(kit):
+    """Distance from the axis to a bottom plate's inner edge, so that plates across the axis keep capm.2b
+    and each capm keeps capm.11 from the other side's plate."""
+    half = max(kit.nm("capm.2b"), kit.nm("capm.11") - kit.nm("capm.3"))
+    return -(-half // 10) * 5
+
+
+def shape(shapes, layer):
+    return next(box for name, box in shapes if name == layer)
+
+
+def box_x(box, x0, x1):
+    return Box(x0, box.y0, x1, box.y1)

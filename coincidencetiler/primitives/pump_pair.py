@@ -1,0 +1,88 @@
+from coincidencetiler.devices import mim, mos
+from coincidencetiler.geometry import Box, centred
+from coincidencetiler.primitives.common import merged, plate_clearance, positive, shape, snap
+from coincidencetiler.record import Record, Zone
+
+DEFAULTS = {"diode_w": 1.0, "diode_l": 0.5, "switch_w": 1.0, "switch_l": 0.5, "c_ff": 12.0}
+PORTS = ["S_IN", "S_OUT", "S_PHI", "R_IN", "R_OUT", "R_PHI", "RST", "VSS"]
+REFERENCE = {"S_IN": "R_IN", "S_OUT": "R_OUT", "S_PHI": "R_PHI"}
+
+DIFF_TO_AXIS = 350
+DIFF_GAP = 700
+RAIL = 500
+STACK_CLEARANCE = 300
+
+
+def build(kit, given=None):
+    params = merged(DEFAULTS, given or {})
+    positive(params, DEFAULTS)
+    diode = {"w": params["diode_w"], "l": params["diode_l"]}
+    switch = {"w": params["switch_w"], "l": params["switch_l"]}
+    side = kit.mim_side_um(params["c_ff"])
+    cap = {"w": side, "l": side}
+    record = Record("ct_pump_pair", kit, list(PORTS), params=params)
+
+    diode_shapes, diode_terms, diode_outline = mos.layout(kit, diode)
+    switch_shapes, switch_terms, switch_outline = mos.layout(kit, switch)
+    diode_diff, switch_diff = shape(diode_shapes, "diff"), shape(switch_shapes, "diff")
+
+    # devices: the switch beside the axis, mirrored so that its source faces the diode's
+    y0 = RAIL - 60 - min(diode_terms["b"].y0, switch_terms["b"].y0)
+    x_switch = -DIFF_TO_AXIS + switch_diff.x0
+    x_diode = (x_switch - switch_diff.x1) - DIFF_GAP - diode_diff.x1
+    d = record.device("SMD", "nfet", diode, {"d": "S_IN", "g": "S_IN", "s": "S_OUT", "b": "VSS"},
+                      x_diode, y0, half="signal")
+    s = record.device("SMR", "nfet", switch, {"d": "S_IN", "g": "RST", "s": "S_OUT", "b": "VSS"},
+                      x_switch, y0, mirror=True, half="signal")
+    diode_d, diode_g, diode_s = (record.terminal(d, t) for t in "dgs")
+    switch_d, switch_g, switch_s = (record.terminal(s, t) for t in "dgs")
+
+    # diode gate to its drain
+    record.wire("S_IN", "met1", Box(diode_d.x0, diode_d.y1 - 100, diode_d.x1, diode_g.y1), "signal")
+    record.wire("S_IN", "met1", Box(diode_d.x0, diode_g.y0, diode_g.x1, diode_g.y1), "signal")
+
+    # node k-1 on met2 across both drains
+    bar_y = snap(y0 + min(diode["w"], switch["w"]) * 500)
+    record.via("S_IN", "via", diode_d.cx, bar_y, "signal")
+    record.via("S_IN", "via", switch_d.cx, bar_y, "signal")
+    in_bar = record.wire("S_IN", "met2", Box(diode_d.cx - 160, bar_y - 160, switch_d.cx + 160, bar_y + 160), "signal")
+
+    # node k on met1 between the two sources
+    out_bar = record.wire("S_OUT", "met1", Box(diode_s.x1, bar_y - 150, switch_s.x0, bar_y + 150), "signal")
+
+    # reset gate up to the shared met2 line
+    record.via("RST", "via", switch_g.cx, switch_g.cy, "signal")
+    reset = record.wire("RST", "met2", Box(switch_g.cx - 160, switch_g.cy - 100, -(switch_g.cx - 160), switch_g.cy + 100))
+
+    # node k up to the pump capacitor's top plate
+    top = max(record.outline(d).y1, record.outline(s).y1, reset.y1)
+    stack_x = snap((diode_s.x1 + switch_s.x0) // 2)
+    pad = record.pad_half("via3", "met3")
+    stack_y = snap(top + STACK_CLEARANCE + pad)
+    record.wire("S_OUT", "met1", Box(stack_x - 150, out_bar.y0, stack_x + 150, stack_y + 160), "signal")
+    record.stack("S_OUT", "met1", "met4", stack_x, stack_y, "signal")
+    side_nm = round(side * 1000)
+    inner = -plate_clearance(kit) - kit.nm("capm.3")
+    capm_x1 = min(inner, stack_x + side_nm // 2)
+    capm_x0 = capm_x1 - side_nm
+    if not capm_x0 + pad <= stack_x <= capm_x1 - pad:
+        raise ValueError(f"a capacitor of {side:g} um can't reach the stage's node k; use a larger c_ff")
+    capm_y0 = -(-(stack_y + pad + max(kit.nm("capm.11"), kit.nm("capm.2b") + kit.nm("capm.3"))) // 5) * 5
+    c = record.device("SMC", "mim", cap, {"top": "S_OUT", "bottom": "S_PHI"}, capm_x0, capm_y0, half="signal")
+    record.wire("S_OUT", "met4", Box(stack_x - pad, stack_y - pad, stack_x + pad, capm_y0 + pad), "signal")
+
+    # substrate ties on one rail across the axis
+    left = min(record.outline(dev).x0 for dev in record.devices)
+    rail = record.wire("VSS", "met1", Box(left, 0, -left, RAIL))
+
+    record.mirror_half(REFERENCE)
+    phi = record.terminal(c, "bottom")
+    for net, box in (("S_IN", in_bar), ("S_OUT", out_bar), ("S_PHI", phi)):
+        layer = {"S_OUT": "met1"}.get(net, "met2")
+        record.pin(net, layer, box)
+        record.pin(REFERENCE[net], layer, box.mirrored(0))
+    record.pin("RST", "met2", Box(-160, reset.y0, 160, reset.y1))
+    record.pin("VSS", "met1", Box(-250, rail.y0, 250, rail.y1))
+    edge = max(record.outline(dev).x1 for dev in record.devices if dev.half == "signal")
+    record.zone = Zone(edge, -edge, ("RST", "VSS"))
+    return record

@@ -1,0 +1,173 @@
+import math
+from dataclasses import dataclass, field, replace
+
+from coincidencetiler.geometry import Box, centred
+
+# cut layer: lower metal, upper metal, cut width rule, and for each metal its enclosure and area rules
+VIAS = {
+    "mcon": ("li", "met1", "ct.1_a", (None, "li.6"), ("m1.5", "m1.6")),
+    "via": ("met1", "met2", "via.1a_a", ("via.5a", "m1.6"), ("m2.5", "m2.6")),
+    "via2": ("met2", "met3", "via2.1a_a", ("via2.4a", "m2.6"), ("via2.5", "m3.6")),
+    "via3": ("met3", "met4", "via3.1_a", ("via3.5", "m3.6"), ("m4.3", "m4.4a")),
+}
+STACK = ("li", "met1", "met2", "met3", "met4")
+HALVES = ("signal", "reference", "")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    params: dict
+    nets: dict
+    x: int
+    y: int
+    mirror: bool = False
+    half: str = ""
+
+
+@dataclass(frozen=True)
+class Wire:
+    net: str
+    layer: str
+    box: Box
+    half: str = ""
+
+
+@dataclass(frozen=True)
+class Via:
+    net: str
+    cut: str
+    x: int
+    y: int
+    half: str = ""
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    layer: str
+    box: Box
+
+
+@dataclass(frozen=True)
+class Zone:
+    """The band about the axis that nets may cross, with the nets that cross it."""
+    x0: int
+    x1: int
+    nets: tuple
+
+
+@dataclass
+class Record:
+    cell: str
+    kit: object
+    ports: list
+    params: dict = field(default_factory=dict)
+    devices: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    zone: Zone = None
+    axis: int = 0
+
+    def device(self, name, kind, params, nets, x, y, mirror=False, half=""):
+        from coincidencetiler.devices import generator
+        module = generator(kind)
+        missing = set(module.TERMINALS) - set(nets)
+        if missing:
+            raise ValueError(f"device {name} leaves {', '.join(sorted(missing))} unconnected")
+        if any(d.name == name for d in self.devices):
+            raise ValueError(f"device {name} is placed twice")
+        placed = Device(name, kind, dict(params), dict(nets), x, y, mirror, half)
+        self.devices.append(placed)
+        return placed
+
+    def wire(self, net, layer, box, half=""):
+        self.wires.append(Wire(net, layer, box, half))
+        return box
+
+    def via(self, net, cut, x, y, half=""):
+        self.vias.append(Via(net, cut, x, y, half))
+
+    def stack(self, net, lower, upper, x, y, half=""):
+        """Vias from metal lower up to metal upper, all centred on x, y."""
+        start, stop = STACK.index(lower), STACK.index(upper)
+        for cut, (below, above, *_rest) in VIAS.items():
+            if start <= STACK.index(below) and STACK.index(above) <= stop:
+                self.via(net, cut, x, y, half)
+
+    def pin(self, net, layer, box):
+        if net not in self.ports:
+            raise ValueError(f"pin {net} is not a port of {self.cell}")
+        self.pins.append(Pin(net, layer, box))
+
+    def terminal(self, device, name):
+        """Where a placed device's terminal lies, in the cell's coordinates."""
+        from coincidencetiler.devices import generator
+        _, terminals, _ = generator(device.kind).layout(self.kit, device.params)
+        return placed_box(device, terminals[name])
+
+    def outline(self, device):
+        from coincidencetiler.devices import generator
+        _, _, outline = generator(device.kind).layout(self.kit, device.params)
+        return placed_box(device, outline)
+
+    def via_pads(self, via):
+        """The metal that a via draws, as (layer, Box), cut first."""
+        below, above, rule, low, high = VIAS[via.cut]
+        size = self.kit.nm(rule)
+        cut = centred(via.x, via.y, size, size)
+        return [(via.cut, cut), (below, cut.grown(*pad_enclosure(self.kit, size, *low))),
+                (above, cut.grown(*pad_enclosure(self.kit, size, *high)))]
+
+    def pad_half(self, cut, layer):
+        """Half the side of the pad that a via of kind cut draws on layer."""
+        pads = dict(self.via_pads(Via("", cut, 0, 0)))
+        return pads[layer].x1
+
+    def mirror_half(self, rename, half="reference"):
+        """Add the mirror image about the axis of every signal-half item, with nets renamed."""
+        def net(name):
+            return rename.get(name, name)
+
+        for d in [d for d in self.devices if d.half == "signal"]:
+            self.devices.append(replace(d, name=rename_device(d.name), nets={k: net(v) for k, v in d.nets.items()},
+                                        x=2 * self.axis - d.x, mirror=not d.mirror, half=half))
+        for w in [w for w in self.wires if w.half == "signal"]:
+            self.wires.append(Wire(net(w.net), w.layer, w.box.mirrored(self.axis), half))
+        for v in [v for v in self.vias if v.half == "signal"]:
+            self.vias.append(Via(net(v.net), v.cut, 2 * self.axis - v.x, v.y, half))
+
+    def nets(self):
+        found = set()
+        for d in self.devices:
+            found.update(d.nets.values())
+        return found
+
+
+def pad_enclosure(kit, cut, enclosure, area):
+    """Enclosure (x, y) of a square cut that meets the enclosure rule and the metal's area rule.
+
+    Without an enclosure rule (li over mcon) the pad keeps the cut's width and grows in y alone."""
+    grid = round(kit.rule("x.1b") / kit.dbu)
+    least = kit.rule(area) * 1e6 + 1
+    if enclosure is None:
+        side = math.ceil(least / cut / (2 * grid)) * 2 * grid
+        return 0, max(0, (side - cut) // 2)
+    side = math.ceil(math.sqrt(least) / (2 * grid)) * 2 * grid
+    grow = max(kit.nm(enclosure), (side - cut + 1) // 2)
+    grow = -(-grow // grid) * grid
+    return grow, grow
+
+
+def rename_device(name):
+    if name.startswith("S"):
+        return "R" + name[1:]
+    raise ValueError(f"signal device {name} does not start with S")
+
+
+def placed_box(device, box):
+    if device.mirror:
+        box = box.mirrored(0)
+    return box.moved(device.x, device.y)

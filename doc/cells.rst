@@ -1,0 +1,118 @@
+Central cells on SKY130
+=======================
+
+The two central cells hold the matched devices of a slice. Each is drawn about a vertical axis at x = 0, with
+the signal half on the left and the reference half, its mirror image, on the right. Every device is drawn by
+the project from the kit's primitive devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__cap_mim_m3_1, with its
+own contacts, substrate tap and via stack. The netlist and the GDS are both written from the cell's placement
+record, and neither writer reads the other's output.
+
+The placement record declares a crossover zone for each cell, a band about the axis that only the listed nets
+may cross. The nets that cross it in these cells are shared by both halves and drawn symmetric about the axis.
+
+ct_pump_pair
+------------
+
+One Dickson pump stage for each side. The diode-connected NMOS runs from node k-1 to node k, the reset switch
+beside it shorts the stage while RST is high, and the pump capacitor runs from node k on its top plate (capm)
+to the clock phase on its bottom plate (met3), so that the bottom plate's substrate capacitance loads the clock
+driver and not the pump node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - S_IN, R_IN
+     - node k-1 of the signal and reference stage (met2)
+   * - S_OUT, R_OUT
+     - node k (met1)
+   * - S_PHI, R_PHI
+     - clock phase on the bottom plate (met2)
+   * - RST
+     - gate of both reset switches (met2)
+   * - VSS
+     - substrate ties of every device (met1)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - diode_w, diode_l
+     - 1.0 um, 0.5 um
+     - w at least 0.42 um (the narrowest model bin), l at least 0.15 um, both on the 5 nm grid
+   * - switch_w, switch_l
+     - 1.0 um, 0.5 um
+     - as for the diode
+   * - c_ff
+     - 12 fF
+     - at least 2.645 fF, the smallest cap_mim_m3_1 (1 um square)
+
+The MIM is drawn square, with the side that gives c_ff at the nominal corner from the kit's model,
+C = 2 fF/um2 (w + 0.15 um) (l + 0.15 um). The default 12 fF gives 2.3 um. The crossover zone is the band of
+plus and minus 0.225 um between the two switches, crossed only by the RST line and the VSS rail.
+
+The table gives the wiring capacitance of each node of the default cell, summed over every coupling
+capacitor of ``signoff extract signoff/sky130.toml ct_pump_pair`` (Magic, capacitance only). The MIM and the
+transistor junctions are not included, since they come from the device models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Signal half
+     - Reference half
+     - Largest part
+   * - node k-1 (S_IN, R_IN)
+     - 1.290 fF
+     - 1.290 fF
+     - 0.657 fF to VSS
+   * - node k (S_OUT, R_OUT)
+     - 1.991 fF
+     - 1.991 fF
+     - 0.683 fF to VSS, 0.653 fF to the clock phase
+   * - clock phase (S_PHI, R_PHI)
+     - 1.456 fF
+     - 1.456 fF
+     - 0.623 fF to VSS
+
+The two halves extract to equal values. The two pumps couple across the axis by 0.180 fF between the two
+nodes k, 0.094 fF between the two nodes k-1 and 0.145 fF between the clock phases. Once one pump has stopped,
+each step of the other moves its node k by about 0.18 fF / (12 fF + 2 fF), 1.3 % of that step. No simulation
+of this has been run.
+
+ct_mim_pair
+-----------
+
+Two mirrored columns of MIM units, one column on each side of the axis, with the units paired row by row.
+No net crosses the axis. The bottom plates of a column are joined on met3 into one plate and reached on met2,
+and the top plates are joined on met4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - S_TOP, R_TOP
+     - top plates (met4)
+   * - S_BOT, R_BOT
+     - bottom plates (met2)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - c_ff
+     - 12 fF a unit
+     - at least 2.645 fF
+   * - units
+     - 2 a side
+     - a whole number, at least 1
+
+The cell has no substrate tie, so ``signoff extract signoff/sky130.toml ct_mim_pair`` leaves the plates'
+substrate capacitance on an untied node (0.377 fF from each top plate and 1.127 fF from each bottom plate for
+the default cell). The plates couple across the axis by 0.231 fF (top) and 0.325 fF (bottom).

@@ -1,0 +1,2 @@
+diode_w = 1.5
+c_ff = = 20

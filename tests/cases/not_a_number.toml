@@ -1,0 +1,1 @@
+diode_w = "wide"

@@ -1,0 +1,1 @@
+gate_w = 1.0

@@ -1,0 +1,33 @@
+# coincidencetiler
+
+coincidencetiler builds flash quantisers whose comparators decide in time, on SKY130 (1.8 V) and SG13G2 (1.2 V).
+Each level of the flash is a slice that samples VIN and its own threshold VREF, turns both into ramps with two
+identical Dickson charge pumps and lets two latches and an arbiter decide which ramp crosses VDD first. The
+library holds matched layout primitives drawn from the kit's own devices, a slice composer and an array compiler.
+Every view of a cell (SPICE netlist, GDS) is written from one placement record, so LVS proves that the drawn
+geometry realises the connections that the record states.
+
+The cells built so far are the SKY130 central cells ct_pump_pair (one Dickson pump stage per side, mirrored
+about the slice axis) and ct_mim_pair (mirrored columns of MIM units). doc/cells.rst describes them.
+
+## Set-up
+
+Build the default views of every cell (written under build/sky130/):
+
+    python3 -m pip install -e . && make
+
+Run the tests:
+
+    python3 -m pip install -e '.[test]' && make test
+
+One cell with other parameters:
+
+    coincidencetiler build --kit sky130 --cell ct_pump_pair --c 12f --diode-w 1u --diode-l 0.5u
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this machine, with the SKY130 kit under PDK_ROOT and the
+Magic, Netgen, KLayout and ngspice that it calls. `make signoff` runs `signoff run` on every configuration in
+signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, which CI prints. The packages named by the design (klayout, numpy,
+pytest) are all served by the registry under those names.
