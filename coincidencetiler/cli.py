@@ -9,6 +9,7 @@ from coincidencetiler.primitives import CELLS, cell
 from coincidencetiler.writers import gds, spice
 
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
 
 
@@ -43,6 +44,7 @@ def parser():
     build.add_argument("--switch-w", help="switch width")
     build.add_argument("--switch-l", help="switch length")
     build.add_argument("--units", type=int, help="capacitor units a side (ct_mim_pair)")
+    build.add_argument("--name", help="name of the built cell, for a variant of the cell's own")
     build.add_argument("--out", type=Path, default=Path("build"))
     return top
 
@@ -80,7 +82,10 @@ def build(args):
     known = set(module.DEFAULTS)
     if "c_ff" in params and "c_ff" not in known:
         raise BuildError(f"cell {args.cell} takes no capacitor")
+    if args.name is not None and not CELL_NAME.match(args.name):
+        raise BuildError(f"--name {args.name!r} is not a cell name")
     record = module.build(kit, params)
+    record.cell = args.name or record.cell
     netlist = spice.netlist(record)
     layout = gds.layout(record)
 
@@ -88,17 +93,17 @@ def build(args):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{record.cell}.spice").write_text(netlist)
     layout.write(str(folder / f"{record.cell}.gds"))
-    return folder
+    return folder / record.cell
 
 
 def main(argv=None):
     try:
         args = parser().parse_args(argv)
-        folder = build(args)
+        stem = build(args)
     except (BuildError, kits.KitError, ValueError) as problem:
         print(f"coincidencetiler: error: {problem}", file=sys.stderr)
         return 2
-    print(f"wrote {folder}/{args.cell}.spice and {folder}/{args.cell}.gds")
+    print(f"wrote {stem}.spice and {stem}.gds")
     return 0
 
 

@@ -46,11 +46,6 @@ def centred(cx, cy, width, height):
     return Box(cx - width // 2, cy - height // 2, cx - width // 2 + width, cy - height // 2 + height)
 
 
-def row(start, count, size, pitch):
-    """Lower edges of count cuts of size at pitch, from start."""
-    return [start + i * pitch for i in range(count)]
-
-
 def fit(length, size, space, margin):
     """Cuts of size and space that fit in length with margin at both ends, and the first cut's offset."""
     count = max(1, (length - 2 * margin + space) // (size + space))

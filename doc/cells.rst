@@ -116,3 +116,24 @@ and the top plates are joined on met4.
 The cell has no substrate tie, so ``signoff extract signoff/sky130.toml ct_mim_pair`` leaves the plates'
 substrate capacitance on an untied node (0.377 fF from each top plate and 1.127 fF from each bottom plate for
 the default cell). The plates couple across the axis by 0.231 fF (top) and 0.325 fF (bottom).
+
+Variants
+--------
+
+Beside the default cells, the SKY130 sign-off configuration lists four variants that hold the generators at
+the ends of their ranges. The Makefile builds them with ``coincidencetiler build --name``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Built from
+   * - ct_pump_pair_smallest
+     - ct_pump_pair with diode and switch of 0.42 um by 0.15 um and the smallest MIM (2.65 fF, 1 um square)
+   * - ct_pump_pair_large
+     - ct_pump_pair with a diode of 3 um by 1 um, a switch of 2 um by 0.5 um and 40 fF
+   * - ct_mim_pair_smallest
+     - ct_mim_pair with one unit a side of 2.65 fF
+   * - ct_mim_pair_quad
+     - ct_mim_pair with four units a side of 6 fF
+

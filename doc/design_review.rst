@@ -203,8 +203,9 @@ at the start of a conversion. Two cases held for the plan. For each, a rule now
 stands in the Clock timing section of the Comparator slice page, and a project
 row is written into the SKY130 sign-off configuration. Both rows are listed as
 open in the pending list, because the slice and its conversion bench are not
-built yet. Nothing was simulated for either case, since the slice does not
-exist.
+built yet. The slice does not exist, so neither case was run as stated. The
+reset of case 1 was run on the one block that exists, as described below. Case 2
+was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +243,67 @@ exist.
        the array. Its value is set when the enable flip-flop is characterised.
        The conversion after an underrange one is run at that limit.
      - ``decision_setup`` (figure conversion_setup.wrong, max 0)
+
+Reset of one pump stage
+-----------------------
+
+The reset of case 1 was run on one stage of the extracted ct_pump_pair with the
+bench pump_reset (``signoff sim signoff/sky130.toml pump_reset --corner ss_cold
+--at vhold=0.6,0.7,0.75,0.8,0.9,0.95,1.0,1.2``, and the same at tt). Node k
+starts 1 V above node k-1, which an ideal source holds at vhold, and the reset
+switch has its gate at VDD. The table gives what remains of the 1 V step after
+20 ns and after 100 ns of reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vhold
+     - ss_cold, 20 ns
+     - ss_cold, 100 ns
+     - tt, 20 ns
+     - tt, 100 ns
+   * - 0.70 V
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.75 V
+     - 0.01 mV
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.80 V
+     - 608 mV
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.90 V
+     - 984 mV
+     - 923 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.95 V
+     - 998 mV
+     - 989 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 1.00 V
+     - 1000 mV
+     - 999 mV
+     - 444 mV
+     - 0.00 mV
+   * - 1.20 V
+     - 1000 mV
+     - 1000 mV
+     - 998 mV
+     - 991 mV
+
+The case is worse than stated. The switch is off once VDD less vhold falls below
+its threshold, which with the source 0.8 V to 1 V above the body is about 0.8 V.
+That puts the edge near 0.8 V at ss_cold (VDD 1.62 V) and near 1.0 V at tt
+(VDD 1.8 V), as the runs show. Above about 0.9 V at ss_cold even 100 ns leaves
+the step in place, so a longer CLK_SMP low time does not mend it. The stage
+circuit must change (for example a reset gate driven above VDD, or a reset of
+every node to VSS with the pump started from 0 V), which is the stage choice of
+the hand model. Until then the row decision_short_reset stays open with this
+reason.

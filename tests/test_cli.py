@@ -28,6 +28,7 @@ def run(tmp_path, capsys, *args):
     (["--kit", "sky130", "--cell", "ct_pump_pair", "--c", "twelve"], "is not a number"),
     (["--kit", "sky130", "--cell", "ct_mim_pair", "--diode-w", "1"], "unknown parameter diode_w"),
     (["--kit", "sky130"], "required: --cell"),
+    (["--kit", "sky130", "--cell", "ct_pump_pair", "--name", "pump pair"], "is not a cell name"),
 ])
 def test_bad_input_stops_and_writes_nothing(tmp_path, capsys, args, message):
     code, err, out = run(tmp_path, capsys, *args)
@@ -78,3 +79,14 @@ def test_option_overrides_file(tmp_path, capsys):
     assert code == 0, err
     netlist = (out / "sky130" / "ct_pump_pair.spice").read_text()
     assert "w=2 l=0.5" in netlist and "w=2.3 l=2.3" in netlist
+
+
+def test_variant_takes_its_own_name(tmp_path, capsys):
+    import klayout.db as db
+    code, err, out = run(tmp_path, capsys, "--kit", "sky130", "--cell", "ct_mim_pair", "--name", "ct_mim_pair_one", "--units", "1")
+    assert code == 0, err
+    netlist = (out / "sky130" / "ct_mim_pair_one.spice").read_text()
+    assert ".subckt ct_mim_pair_one S_TOP S_BOT R_TOP R_BOT" in netlist and ".ends ct_mim_pair_one" in netlist
+    layout = db.Layout()
+    layout.read(str(out / "sky130" / "ct_mim_pair_one.gds"))
+    assert layout.top_cell().name == "ct_mim_pair_one"

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 
 class KitError(ValueError):
@@ -30,7 +30,6 @@ class Kit:
     fet_w_min_um: float
     fet_source: str
     dbu: float = 0.001
-    extra: dict = field(default_factory=dict)
 
     def rule(self, name):
         if name not in self.rules:

@@ -1,6 +1,3 @@
-from coincidencetiler.geometry import Box
-
-
 def positive(params, names):
     for name in names:
         value = params[name]
@@ -30,7 +27,3 @@ def plate_clearance(kit):
 
 def shape(shapes, layer):
     return next(box for name, box in shapes if name == layer)
-
-
-def box_x(box, x0, x1):
-    return Box(x0, box.y0, x1, box.y1)

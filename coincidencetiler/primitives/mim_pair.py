@@ -1,4 +1,3 @@
-from coincidencetiler.devices import mim
 from coincidencetiler.geometry import Box
 from coincidencetiler.primitives.common import merged, plate_clearance, positive, snap
 from coincidencetiler.record import Record, Zone

@@ -1,5 +1,5 @@
-from coincidencetiler.devices import mim, mos
-from coincidencetiler.geometry import Box, centred
+from coincidencetiler.devices import mos
+from coincidencetiler.geometry import Box
 from coincidencetiler.primitives.common import merged, plate_clearance, positive, shape, snap
 from coincidencetiler.record import Record, Zone
 
@@ -10,6 +10,9 @@ REFERENCE = {"S_IN": "R_IN", "S_OUT": "R_OUT", "S_PHI": "R_PHI"}
 DIFF_TO_AXIS = 350
 DIFF_GAP = 700
 RAIL = 500
+TAP_OVERLAP = 60
+WIRE = 300
+RESET_LINE = 200
 STACK_CLEARANCE = 300
 
 
@@ -22,12 +25,12 @@ def build(kit, given=None):
     cap = {"w": side, "l": side}
     record = Record("ct_pump_pair", kit, list(PORTS), params=params)
 
-    diode_shapes, diode_terms, diode_outline = mos.layout(kit, diode)
-    switch_shapes, switch_terms, switch_outline = mos.layout(kit, switch)
+    diode_shapes, diode_terms, _ = mos.layout(kit, diode)
+    switch_shapes, switch_terms, _ = mos.layout(kit, switch)
     diode_diff, switch_diff = shape(diode_shapes, "diff"), shape(switch_shapes, "diff")
 
     # devices: the switch beside the axis, mirrored so that its source faces the diode's
-    y0 = RAIL - 60 - min(diode_terms["b"].y0, switch_terms["b"].y0)
+    y0 = RAIL - TAP_OVERLAP - min(diode_terms["b"].y0, switch_terms["b"].y0)
     x_switch = -DIFF_TO_AXIS + switch_diff.x0
     x_diode = (x_switch - switch_diff.x1) - DIFF_GAP - diode_diff.x1
     d = record.device("SMD", "nfet", diode, {"d": "S_IN", "g": "S_IN", "s": "S_OUT", "b": "VSS"},
@@ -42,24 +45,27 @@ def build(kit, given=None):
     record.wire("S_IN", "met1", Box(diode_d.x0, diode_g.y0, diode_g.x1, diode_g.y1), "signal")
 
     # node k-1 on met2 across both drains
-    bar_y = snap(y0 + min(diode["w"], switch["w"]) * 500)
+    via_pad = record.pad_half("via", "met2")
+    bar_y = snap(y0 + round(min(diode["w"], switch["w"]) * 500))
     record.via("S_IN", "via", diode_d.cx, bar_y, "signal")
     record.via("S_IN", "via", switch_d.cx, bar_y, "signal")
-    in_bar = record.wire("S_IN", "met2", Box(diode_d.cx - 160, bar_y - 160, switch_d.cx + 160, bar_y + 160), "signal")
+    in_bar = record.wire("S_IN", "met2", Box(diode_d.cx - via_pad, bar_y - via_pad, switch_d.cx + via_pad, bar_y + via_pad),
+                         "signal")
 
     # node k on met1 between the two sources
-    out_bar = record.wire("S_OUT", "met1", Box(diode_s.x1, bar_y - 150, switch_s.x0, bar_y + 150), "signal")
+    out_bar = record.wire("S_OUT", "met1", Box(diode_s.x1, bar_y - WIRE // 2, switch_s.x0, bar_y + WIRE // 2), "signal")
 
     # reset gate up to the shared met2 line
     record.via("RST", "via", switch_g.cx, switch_g.cy, "signal")
-    reset = record.wire("RST", "met2", Box(switch_g.cx - 160, switch_g.cy - 100, -(switch_g.cx - 160), switch_g.cy + 100))
+    reset = record.wire("RST", "met2", Box(switch_g.cx - via_pad, switch_g.cy - RESET_LINE // 2,
+                                           -(switch_g.cx - via_pad), switch_g.cy + RESET_LINE // 2))
 
     # node k up to the pump capacitor's top plate
     top = max(record.outline(d).y1, record.outline(s).y1, reset.y1)
     stack_x = snap((diode_s.x1 + switch_s.x0) // 2)
     pad = record.pad_half("via3", "met3")
     stack_y = snap(top + STACK_CLEARANCE + pad)
-    record.wire("S_OUT", "met1", Box(stack_x - 150, out_bar.y0, stack_x + 150, stack_y + 160), "signal")
+    record.wire("S_OUT", "met1", Box(stack_x - WIRE // 2, out_bar.y0, stack_x + WIRE // 2, stack_y + via_pad), "signal")
     record.stack("S_OUT", "met1", "met4", stack_x, stack_y, "signal")
     side_nm = round(side * 1000)
     inner = -plate_clearance(kit) - kit.nm("capm.3")
@@ -81,7 +87,7 @@ def build(kit, given=None):
         layer = {"S_OUT": "met1"}.get(net, "met2")
         record.pin(net, layer, box)
         record.pin(REFERENCE[net], layer, box.mirrored(0))
-    record.pin("RST", "met2", Box(-160, reset.y0, 160, reset.y1))
+    record.pin("RST", "met2", Box(-via_pad, reset.y0, via_pad, reset.y1))
     record.pin("VSS", "met1", Box(-250, rail.y0, 250, rail.y1))
     edge = max(record.outline(dev).x1 for dev in record.devices if dev.half == "signal")
     record.zone = Zone(edge, -edge, ("RST", "VSS"))
