@@ -305,5 +305,5 @@ That puts the edge near 0.8 V at ss_cold (VDD 1.62 V) and near 1.0 V at tt
 the step in place, so a longer CLK_SMP low time does not mend it. The stage
 circuit must change (for example a reset gate driven above VDD, or a reset of
 every node to VSS with the pump started from 0 V), which is the stage choice of
-the hand model. Until then the row decision_short_reset stays open with this
-reason.
+the hand model. The row decision_short_reset stays open in the pending list
+until the slice and its conversion bench exist and the row passes.
