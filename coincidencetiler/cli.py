@@ -79,9 +79,6 @@ def build(args):
     kit = kits.load(args.kit)
     module = cell(args.cell)
     params = given(args)
-    known = set(module.DEFAULTS)
-    if "c_ff" in params and "c_ff" not in known:
-        raise BuildError(f"cell {args.cell} takes no capacitor")
     if args.name is not None and not CELL_NAME.match(args.name):
         raise BuildError(f"--name {args.name!r} is not a cell name")
     record = module.build(kit, params)
