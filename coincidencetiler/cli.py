@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from coincidencetiler import kits
-from coincidencetiler.primitives import CELLS, cell
+from coincidencetiler.primitives import cell
 from coincidencetiler.writers import gds, spice
 
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}

@@ -299,9 +299,10 @@ switch has its gate at VDD. The table gives what remains of the 1 V step after
      - 991 mV
 
 The case is worse than stated. The switch is off once VDD less vhold falls below
-its threshold, which with the source 0.8 V to 1 V above the body is about 0.8 V.
-That puts the edge near 0.8 V at ss_cold (VDD 1.62 V) and near 1.0 V at tt
-(VDD 1.8 V), as the runs show. Above about 0.9 V at ss_cold even 100 ns leaves
+its threshold. A hand estimate of that threshold, with the source 0.8 V to 1 V
+above the body, is about 0.8 V, which puts the edge near 0.8 V at ss_cold
+(VDD 1.62 V) and near 1.0 V at tt (VDD 1.8 V). The runs put it at the same
+places. Above about 0.9 V at ss_cold even 100 ns leaves
 the step in place, so a longer CLK_SMP low time does not mend it. The stage
 circuit must change (for example a reset gate driven above VDD, or a reset of
 every node to VSS with the pump started from 0 V), which is the stage choice of

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from coincidencetiler.cli import main
@@ -82,7 +83,6 @@ def test_option_overrides_file(tmp_path, capsys):
 
 
 def test_variant_takes_its_own_name(tmp_path, capsys):
-    import klayout.db as db
     code, err, out = run(tmp_path, capsys, "--kit", "sky130", "--cell", "ct_mim_pair", "--name", "ct_mim_pair_one", "--units", "1")
     assert code == 0, err
     netlist = (out / "sky130" / "ct_mim_pair_one.spice").read_text()
