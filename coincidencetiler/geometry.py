@@ -42,6 +42,14 @@ class Box:
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
 
+def snap(value, grid):
+    return value // grid * grid
+
+
+def snap_up(value, grid):
+    return -(-value // grid) * grid
+
+
 def centred(cx, cy, width, height):
     return Box(cx - width // 2, cy - height // 2, cx - width // 2 + width, cy - height // 2 + height)
 

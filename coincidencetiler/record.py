@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from coincidencetiler.geometry import Box, centred
+from coincidencetiler.geometry import Box, centred, snap_up
 
 # cut layer: lower metal, upper metal, cut width rule, and for each metal its enclosure and area rules
 VIAS = {
@@ -150,14 +150,13 @@ def pad_enclosure(kit, cut, enclosure, area):
     """Enclosure (x, y) of a square cut that meets the enclosure rule and the metal's area rule.
 
     Without an enclosure rule (li over mcon) the pad keeps the cut's width and grows in y alone."""
-    grid = round(kit.rule("x.1b") / kit.dbu)
+    grid = kit.grid
     least = kit.rule(area) * 1e6 + 1
     if enclosure is None:
         side = math.ceil(least / cut / (2 * grid)) * 2 * grid
-        return 0, max(0, (side - cut) // 2)
+        return 0, max(0, snap_up((side - cut + 1) // 2, grid))
     side = math.ceil(math.sqrt(least) / (2 * grid)) * 2 * grid
-    grow = max(kit.nm(enclosure), (side - cut + 1) // 2)
-    grow = -(-grow // grid) * grid
+    grow = snap_up(max(kit.nm(enclosure), (side - cut + 1) // 2), grid)
     return grow, grow
 
 

@@ -3,14 +3,16 @@ Design review findings
 
 The plan of coincidencetiler was examined once before design work began, by
 reading and hand arithmetic and without simulation. Twelve findings (R1 to R12)
-were raised, and the plan was changed for each of them. The table below gives
-every finding with the test or run that covers it.
+were raised, and the plan was changed for each of them. Two more (R13 and R14)
+came from runs on the first signed-off cells. The table below gives each of
+these findings with the test or run that covers it.
 
-The project now holds the first two cells on SKY130, ct_pump_pair and
-ct_mim_pair. Their placement records, their pytest tests and
-``signoff run signoff/sky130.toml`` (DRC, LVS and extraction of both cells) are
-in place. No hand model, half-symmetry check, slice, latch, bench or fault
-exists yet, so most findings are not covered yet.
+The project holds the first two cells on SKY130, ct_pump_pair and ct_mim_pair,
+with variants at the ends of their ranges. Their placement records, their
+pytest tests and ``signoff run signoff/sky130.toml`` (DRC, LVS and extraction of
+every cell and variant) are in place. No hand model, half-symmetry check,
+slice, latch, bench on a slice or fault exists yet, so most findings are not
+covered yet.
 
 Findings
 --------
@@ -194,6 +196,48 @@ Findings
      - Not covered yet. The sampler pair is one of the remaining primitives
        and the hand model sizes it. The kickback bench will report the charge
        that the slice takes from VIN and VREF while it tracks.
+   * - R13
+     - A start from the held voltage resets every stage through an NMOS switch
+       whose gate is at VDD. The switch stops conducting once the held voltage
+       nears VDD less its threshold with body effect. On one extracted stage
+       of ct_pump_pair at ss_cold, 608 mV of a 1 V step was left after 20 ns
+       at a held voltage of 0.8 V, and more than 980 mV from 0.9 V up. The last
+       conversion then leaks into the next over the upper part of the range.
+     - medium
+     - The baseline start is the one of the Dickson-pump paper, with every
+       pump node and RAMP reset to VSS by NMOS devices whose overdrive does
+       not depend on VIN. A start from the held voltage is kept only with a
+       switch that resets the whole range to within 0.5 mV in the 20 ns
+       minimum low time at ss_cold. Reset devices on nodes that rise above
+       VDD are stacked for the stress row.
+     - Not covered yet. The bench pump_reset shows the failing case on one
+       stage (see Reset of one pump stage below). The stage circuit is the
+       hand model's choice, and the row decision_short_reset, open in the
+       pending list, will hold it on the whole extracted chain of the slice.
+   * - R14
+     - A random draw of 32 valid parameter sets (seed 20261221) passed LVS in
+       every case, but 18 failed DRC. Eight pump pairs had vertices off the
+       5 nm grid, because the pump capacitor was placed from half of a side
+       that is an odd multiple of 5 nm. Ten MIM pairs with plates over 3 um
+       wide failed met4.5a, since the 0.5 um met4 strap between two plates
+       left two pieces of the wide-metal halo 0.04 um apart. The signed-off
+       variants had only even sizes and small units, so none showed either.
+     - medium
+     - Every coordinate that a generator derives from a parameter is snapped
+       to the grid before it is drawn, in the same way on both halves, and
+       the GDS writer stops the build with one error line when any vertex is
+       off the grid. The top plates of a MIM column are joined on met4 at the
+       full plate width, as the bottom plates are on met3. Each parameter
+       range has an upper end, and a build outside a range stops with one
+       error line and writes nothing.
+     - Covered. The 18 failing sets are variants under their own names in
+       the SKY130 sign-off configuration, beside variants at both ends of
+       every range, and drc, lvs and pex pass for all 26 cells in
+       ``signoff run signoff/sky130.toml``. The pytest tests build every
+       variant and check that it is on the grid with mirrored halves, that a
+       wire or pin 1 nm off the grid stops the writer, and that a value just
+       past each upper end stops the build. A random draw at a later review
+       is a score, not a gate.
 
 Second reading of the plan
 --------------------------

@@ -48,5 +48,4 @@ def test_pump_pair_draws_its_devices(pump_pair, tmp_path):
 
 def test_no_shape_is_off_grid(pump_pair, mim_pair):
     for record in (pump_pair, mim_pair):
-        for layer, box in gds.shapes(record):
-            assert all(value % 5 == 0 for value in (box.x0, box.y0, box.x1, box.y1)), (layer, box)
+        assert gds.off_grid(record) is None

@@ -1,4 +1,4 @@
-from coincidencetiler.geometry import Box, fit
+from coincidencetiler.geometry import Box, fit, snap
 
 TERMINALS = ("top", "bottom")
 
@@ -24,7 +24,7 @@ def layout(kit, params):
     bottom plate on met3 has a tab on its left side where via2 takes it down to met2.
     """
     check(kit, params)
-    nm = kit.nm
+    nm, grid = kit.nm, kit.grid
     width, length = round(params["w"] * 1000), round(params["l"] * 1000)
     shapes = []
     capm = Box(0, 0, width, length)
@@ -39,7 +39,7 @@ def layout(kit, params):
     enclosure = nm("capm.4")
     nx, ox = fit(width, cut, space, enclosure)
     ny, oy = fit(length, cut, space, enclosure)
-    ox, oy = ox // 5 * 5, oy // 5 * 5
+    ox, oy = snap(ox, grid), snap(oy, grid)
     for i in range(nx):
         for j in range(ny):
             x, y = ox + i * (cut + space), oy + j * (cut + space)
@@ -49,9 +49,9 @@ def layout(kit, params):
 
     # bottom plate contacts down to met2
     cut2, space2 = nm("via2.1a_a"), nm("via2.2")
-    cx = tab.cx - cut2 // 2
+    cx = snap(tab.cx - cut2 // 2, grid)
     ny2, oy2 = fit(tab.height, cut2, space2, nm("via2.5"))
-    oy2 = oy2 // 5 * 5
+    oy2 = snap(oy2, grid)
     first = last = None
     for j in range(ny2):
         y = tab.y0 + oy2 + j * (cut2 + space2)

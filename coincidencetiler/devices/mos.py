@@ -1,24 +1,16 @@
-from coincidencetiler.geometry import Box, fit
+from coincidencetiler.geometry import Box, fit, snap, snap_up
 
 TERMINALS = ("d", "g", "s", "b")
 
 
-def _snap(value, grid=5):
-    return value // grid * grid
-
-
-def _ceil(value, grid=5):
-    return -(-value // grid) * grid
-
-
-def _area_fixed(box, area_nm2, grow_x=False):
+def _area_fixed(box, area_nm2, grid, grow_x=False):
     """Stretch box symmetrically until it holds area_nm2."""
     if box.width * box.height >= area_nm2:
         return box
     if grow_x:
-        extra = _ceil(-(-area_nm2 // box.height) - box.width, 10) // 2
+        extra = snap_up(-(-area_nm2 // box.height) - box.width, 2 * grid) // 2
         return Box(box.x0 - extra, box.y0, box.x1 + extra, box.y1)
-    extra = _ceil(-(-area_nm2 // box.width) - box.height, 10) // 2
+    extra = snap_up(-(-area_nm2 // box.width) - box.height, 2 * grid) // 2
     return Box(box.x0, box.y0 - extra, box.x1, box.y1 + extra)
 
 
@@ -45,7 +37,7 @@ def layout(kit, params):
     Returns (shapes, terminals, outline): shapes as (layer, Box), terminals as {name: Box on met1}.
     """
     check(kit, params)
-    nm = kit.nm
+    nm, grid = kit.nm, kit.grid
     width, length = round(params["w"] * 1000), round(params["l"] * 1000)
     cut, cut_space = nm("licon.3"), max(nm("licon.2"), nm("ct.2"))
     to_gate = nm("licon.11")
@@ -56,7 +48,7 @@ def layout(kit, params):
     shapes.append(("diff", diff))
 
     count, offset = fit(width, cut, cut_space, nm("licon.5a"))
-    offset = _snap(offset)
+    offset = snap(offset, grid)
     columns = {"d": (-to_gate - cut, -to_gate), "s": (length + to_gate, length + to_gate + cut)}
     terminals = {}
     strip_tops = []
@@ -66,16 +58,16 @@ def layout(kit, params):
             shapes.append(("licon", box))
             shapes.append(("mcon", box))
         li = Box(x0, cuts[0].y0 - nm("li.5"), x1, cuts[-1].y1 + nm("li.5"))
-        li = _area_fixed(li, round(kit.rule("li.6") * 1e6) + 1)
+        li = _area_fixed(li, round(kit.rule("li.6") * 1e6) + 1, grid)
         shapes.append(("li", li))
         metal = Box(x0 - nm("met1.4"), cuts[0].y0 - nm("m1.5"), x1 + nm("met1.4"), cuts[-1].y1 + nm("m1.5"))
-        metal = _area_fixed(metal, round(kit.rule("m1.6") * 1e6) + 1)
+        metal = _area_fixed(metal, round(kit.rule("m1.6") * 1e6) + 1, grid)
         shapes.append(("met1", metal))
         terminals[name] = metal
         strip_tops += [li.y1 + nm("li.3"), metal.y1 + nm("m1.2")]
 
     # gate contact above the diffusion
-    gate_x = _snap(length // 2 - cut // 2)
+    gate_x = snap(length // 2 - cut // 2, grid)
     contact_y = max(width + nm("licon.14"), max(strip_tops) + nm("li.5"))
     contact = Box(gate_x, contact_y, gate_x + cut, contact_y + cut)
     shapes.append(("licon", contact))
@@ -83,24 +75,24 @@ def layout(kit, params):
     pad = contact.grown(nm("licon.8"), nm("licon.8a"))
     shapes.append(("poly", Box(min(0, pad.x0), pad.y0, max(length, pad.x1), pad.y1)))
     shapes.append(("poly", Box(0, -nm("poly.8"), length, pad.y0)))
-    npc = contact.grown(_ceil(max(nm("licon.6"), (nm("npc.1") - cut + 1) // 2)))
+    npc = contact.grown(snap_up(max(nm("licon.6"), (nm("npc.1") - cut + 1) // 2), grid))
     shapes.append(("npc", npc))
     shapes.append(("li", contact.grown(0, nm("li.5"))))
     gate_metal = contact.grown(nm("m1.5"))
-    gate_metal = _area_fixed(gate_metal, round(kit.rule("m1.6") * 1e6) + 1, grow_x=True)
+    gate_metal = _area_fixed(gate_metal, round(kit.rule("m1.6") * 1e6) + 1, grid, grow_x=True)
     shapes.append(("met1", gate_metal))
     terminals["g"] = gate_metal
 
     # substrate tap below, its implant meeting the diffusion's halfway
     gap = max(nm("difftap.3"), 2 * nm("psd.5a"))
-    seam = _snap(-gap // 2)
+    seam = snap(-gap // 2, grid)
     shapes.append(("nsdm", Box(diff.x0 - nm("psd.5a"), seam, diff.x1 + nm("psd.5a"), width + nm("psd.5a"))))
     tap_height = cut + 2 * nm("licon.5c")
     tap = Box(diff.x0, -gap - tap_height, diff.x1, -gap)
     shapes.append(("tap", tap))
     shapes.append(("psdm", Box(tap.x0 - nm("psd.5a"), tap.y0 - nm("psd.5a"), tap.x1 + nm("psd.5a"), seam)))
     count, offset = fit(tap.width, cut, cut_space, nm("licon.7"))
-    offset = _snap(offset)
+    offset = snap(offset, grid)
     cut_y = tap.y0 + nm("licon.5c")
     cuts = [Box(tap.x0 + offset + i * (cut + cut_space), cut_y, tap.x0 + offset + i * (cut + cut_space) + cut, cut_y + cut)
             for i in range(count)]

@@ -36,11 +36,15 @@ class Kit:
             raise KitError(f"kit {self.name} has no rule {name}")
         return self.rules[name].value
 
+    @property
+    def grid(self):
+        """The manufacturing grid in database units."""
+        return round(self.rule("x.1b") / self.dbu)
+
     def nm(self, name):
         """A rule in database units, rounded up to the manufacturing grid."""
-        grid = round(self.rule("x.1b") / self.dbu)
         value = self.rule(name) / self.dbu
-        return int(math.ceil(round(value, 6) / grid) * grid)
+        return int(math.ceil(round(value, 6) / self.grid) * self.grid)
 
     def layer(self, name):
         if name not in self.layers:

@@ -1,8 +1,9 @@
 from coincidencetiler.geometry import Box
-from coincidencetiler.primitives.common import merged, plate_clearance, positive, snap
+from coincidencetiler.primitives.common import at_most, merged, plate_clearance, positive
 from coincidencetiler.record import Record, Zone
 
 DEFAULTS = {"c_ff": 12.0, "units": 2}
+LARGEST = {"c_ff": (200.0, " fF"), "units": (32, "")}
 PORTS = ["S_TOP", "S_BOT", "R_TOP", "R_BOT"]
 REFERENCE = {"S_TOP": "R_TOP", "S_BOT": "R_BOT"}
 
@@ -10,6 +11,7 @@ REFERENCE = {"S_TOP": "R_TOP", "S_BOT": "R_BOT"}
 def build(kit, given=None):
     params = merged(DEFAULTS, given or {})
     positive(params, DEFAULTS)
+    at_most(params, LARGEST)
     if params["units"] != int(params["units"]):
         raise ValueError(f"parameter units must be a whole number, not {params['units']:g}")
     units = int(params["units"])
@@ -26,9 +28,10 @@ def build(kit, given=None):
     for lower, upper in zip(placed, placed[1:]):
         below, above = record.outline(lower), record.outline(upper)
         record.wire("S_BOT", "met3", Box(below.x0, below.y1, below.x1, above.y0), "signal")
+
+        # a strap narrower than a plate over 3 um would leave two met4.5a halo pieces closer than 0.4 um
         top_low, top_high = record.terminal(lower, "top"), record.terminal(upper, "top")
-        middle = snap(top_low.cx)
-        record.wire("S_TOP", "met4", Box(middle - 250, top_low.y1, middle + 250, top_high.y0), "signal")
+        record.wire("S_TOP", "met4", Box(top_low.x0, top_low.y1, top_low.x1, top_high.y0), "signal")
         bottom_low, bottom_high = record.terminal(lower, "bottom"), record.terminal(upper, "bottom")
         record.wire("S_BOT", "met2", Box(bottom_low.x0, bottom_low.y1, bottom_low.x1, bottom_high.y0), "signal")
 

@@ -1,9 +1,11 @@
 from coincidencetiler.devices import mos
-from coincidencetiler.geometry import Box
-from coincidencetiler.primitives.common import merged, plate_clearance, positive, shape, snap
+from coincidencetiler.geometry import Box, snap, snap_up
+from coincidencetiler.primitives.common import at_most, merged, plate_clearance, positive, shape
 from coincidencetiler.record import Record, Zone
 
 DEFAULTS = {"diode_w": 1.0, "diode_l": 0.5, "switch_w": 1.0, "switch_l": 0.5, "c_ff": 12.0}
+LARGEST = {"diode_w": (10.0, " um"), "diode_l": (4.0, " um"), "switch_w": (10.0, " um"), "switch_l": (4.0, " um"),
+           "c_ff": (200.0, " fF")}
 PORTS = ["S_IN", "S_OUT", "S_PHI", "R_IN", "R_OUT", "R_PHI", "RST", "VSS"]
 REFERENCE = {"S_IN": "R_IN", "S_OUT": "R_OUT", "S_PHI": "R_PHI"}
 
@@ -19,6 +21,7 @@ STACK_CLEARANCE = 300
 def build(kit, given=None):
     params = merged(DEFAULTS, given or {})
     positive(params, DEFAULTS)
+    at_most(params, LARGEST)
     diode = {"w": params["diode_w"], "l": params["diode_l"]}
     switch = {"w": params["switch_w"], "l": params["switch_l"]}
     side = kit.mim_side_um(params["c_ff"])
@@ -46,7 +49,7 @@ def build(kit, given=None):
 
     # node k-1 on met2 across both drains
     via_pad = record.pad_half("via", "met2")
-    bar_y = snap(y0 + round(min(diode["w"], switch["w"]) * 500))
+    bar_y = snap(y0 + round(min(diode["w"], switch["w"]) * 500), kit.grid)
     record.via("S_IN", "via", diode_d.cx, bar_y, "signal")
     record.via("S_IN", "via", switch_d.cx, bar_y, "signal")
     in_bar = record.wire("S_IN", "met2", Box(diode_d.cx - via_pad, bar_y - via_pad, switch_d.cx + via_pad, bar_y + via_pad),
@@ -62,18 +65,18 @@ def build(kit, given=None):
 
     # node k up to the pump capacitor's top plate
     top = max(record.outline(d).y1, record.outline(s).y1, reset.y1)
-    stack_x = snap((diode_s.x1 + switch_s.x0) // 2)
+    stack_x = snap((diode_s.x1 + switch_s.x0) // 2, kit.grid)
     pad = record.pad_half("via3", "met3")
-    stack_y = snap(top + STACK_CLEARANCE + pad)
+    stack_y = snap(top + STACK_CLEARANCE + pad, kit.grid)
     record.wire("S_OUT", "met1", Box(stack_x - WIRE // 2, out_bar.y0, stack_x + WIRE // 2, stack_y + via_pad), "signal")
     record.stack("S_OUT", "met1", "met4", stack_x, stack_y, "signal")
     side_nm = round(side * 1000)
     inner = -plate_clearance(kit) - kit.nm("capm.3")
-    capm_x1 = min(inner, stack_x + side_nm // 2)
+    capm_x1 = min(inner, stack_x + snap(side_nm // 2, kit.grid))
     capm_x0 = capm_x1 - side_nm
     if not capm_x0 + pad <= stack_x <= capm_x1 - pad:
         raise ValueError(f"a capacitor of {side:g} um can't reach the stage's node k; use a larger c_ff")
-    capm_y0 = -(-(stack_y + pad + max(kit.nm("capm.11"), kit.nm("capm.2b") + kit.nm("capm.3"))) // 5) * 5
+    capm_y0 = snap_up(stack_y + pad + max(kit.nm("capm.11"), kit.nm("capm.2b") + kit.nm("capm.3")), kit.grid)
     c = record.device("SMC", "mim", cap, {"top": "S_OUT", "bottom": "S_PHI"}, capm_x0, capm_y0, half="signal")
     record.wire("S_OUT", "met4", Box(stack_x - pad, stack_y - pad, stack_x + pad, capm_y0 + pad), "signal")
 

@@ -16,8 +16,22 @@ def shapes(record):
     return drawn
 
 
+def off_grid(record):
+    """The first drawn shape or pin with a vertex off the kit's manufacturing grid, as a message, or None."""
+    grid = record.kit.grid
+    drawn = shapes(record) + [(f"{pin.layer} pin {pin.net}", pin.box) for pin in record.pins]
+    for layer, box in drawn:
+        if any(value % grid for value in (box.x0, box.y0, box.x1, box.y1)):
+            return (f"{record.cell}: {layer} box {box.x0} {box.y0} {box.x1} {box.y1} nm has a vertex off the "
+                    f"{grid} nm grid of kit {record.kit.name}")
+    return None
+
+
 def layout(record):
     kit = record.kit
+    problem = off_grid(record)
+    if problem:
+        raise ValueError(problem)
     out = db.Layout()
     out.dbu = kit.dbu
     top = out.create_cell(record.cell)

@@ -8,21 +8,24 @@ Every view of a cell (SPICE netlist, GDS) is written from one placement record, 
 geometry realises the connections that the record states.
 
 The cells built so far are the SKY130 central cells ct_pump_pair (one Dickson pump stage per side, mirrored
-about the slice axis) and ct_mim_pair (mirrored columns of MIM units). doc/cells.rst describes them.
+about the slice axis) and ct_mim_pair (mirrored columns of MIM units). doc/cells.rst describes them and their
+parameter ranges.
 
 ## Set-up
 
-Build the default views of every cell (written under build/sky130/):
+Build the default views of every cell and variant (written under build/sky130/):
 
-    python3 -m pip install -e . && make
+    make
 
 Run the tests:
 
-    python3 -m pip install -e '.[test]' && make test
+    make test
 
-One cell with other parameters:
+Each command installs the package into a virtual environment in .venv first, with the python3 on PATH
+(3.11 or newer, with its venv module; on Debian that is the package python3-venv), so neither needs pip to
+write into the system's Python. One cell with other parameters:
 
-    coincidencetiler build --kit sky130 --cell ct_pump_pair --c 12f --diode-w 1u --diode-l 0.5u
+    .venv/bin/coincidencetiler build --kit sky130 --cell ct_pump_pair --c 12f --diode-w 1u --diode-l 0.5u
 
 ## Tools
 
