@@ -45,7 +45,3 @@ def test_pump_pair_draws_its_devices(pump_pair, tmp_path):
     assert sorted((p.bbox().width(), p.bbox().height()) for p in plates.each()) == [(2300, 2300)] * 2
     assert top.bbox().center().x == 0
 
-
-def test_no_shape_is_off_grid(pump_pair, mim_pair):
-    for record in (pump_pair, mim_pair):
-        assert gds.off_grid(record) is None

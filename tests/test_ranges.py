@@ -23,14 +23,17 @@ def variants():
     return found
 
 
+DEFAULT_CELLS = {"ct_pump_pair": "--cell ct_pump_pair", "ct_mim_pair": "--cell ct_mim_pair"}
+
+
 def build(sky130, arguments):
     args = parser().parse_args(["build", "--kit", "sky130", *arguments.split()])
     return cell(args.cell).build(sky130, given(args))
 
 
-@pytest.mark.parametrize("name", sorted(variants()))
-def test_variant_is_on_grid_and_mirrored(sky130, name):
-    record = build(sky130, variants()[name])
+@pytest.mark.parametrize("name", sorted(DEFAULT_CELLS) + sorted(variants()))
+def test_cell_is_on_grid_and_mirrored(sky130, name):
+    record = build(sky130, {**DEFAULT_CELLS, **variants()}[name])
     assert gds.off_grid(record) is None
     assert differences(record) == []
 
@@ -38,7 +41,7 @@ def test_variant_is_on_grid_and_mirrored(sky130, name):
 def test_every_variant_is_signed_off_and_committed():
     config = tomllib.loads((ROOT / "signoff" / "sky130.toml").read_text())
     listed = set(config["library"]["cells"])
-    assert listed == {"ct_pump_pair", "ct_mim_pair"} | set(variants())
+    assert listed == set(DEFAULT_CELLS) | set(variants())
     for name in listed:
         assert (ROOT / "views" / "sky130" / f"{name}.spice").is_file(), f"{name} has no committed netlist"
 
