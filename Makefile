@@ -2,41 +2,58 @@ SHELL := /bin/bash
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
-KITS ?= sky130
-CELLS_sky130 ?= ct_pump_pair ct_mim_pair
+KITS ?= sky130 sg13g2
+CELLS_sky130 ?= ct_pump_pair ct_mim_pair ct_pfet_pair
+CELLS_sg13g2 ?= ct_pump_pair ct_mim_pair ct_pfet_pair
 
 # the generators at the ends of their ranges, signed off beside the default cells
 VARIANTS_sky130 = ct_pump_pair_smallest ct_pump_pair_large ct_pump_pair_largest \
-  ct_mim_pair_smallest ct_mim_pair_quad ct_mim_pair_largest
-VARIANT_ct_pump_pair_smallest = --cell ct_pump_pair --diode-w 0.42u --diode-l 0.15u --switch-w 0.42u --switch-l 0.15u --c 2.65f
-VARIANT_ct_pump_pair_large = --cell ct_pump_pair --diode-w 3u --diode-l 1u --switch-w 2u --switch-l 0.5u --c 40f
-VARIANT_ct_pump_pair_largest = --cell ct_pump_pair --diode-w 10u --diode-l 4u --switch-w 10u --switch-l 4u --c 200f
-VARIANT_ct_mim_pair_smallest = --cell ct_mim_pair --units 1 --c 2.65f
-VARIANT_ct_mim_pair_quad = --cell ct_mim_pair --units 4 --c 6f
-VARIANT_ct_mim_pair_largest = --cell ct_mim_pair --units 32 --c 200f
+  ct_mim_pair_smallest ct_mim_pair_quad ct_mim_pair_largest ct_pfet_pair_smallest ct_pfet_pair_largest ct_pfet_pair_odd
+VARIANT_sky130_ct_pump_pair_smallest = --cell ct_pump_pair --diode-w 0.42u --diode-l 0.15u --switch-w 0.42u --switch-l 0.15u --c 2.65f
+VARIANT_sky130_ct_pump_pair_large = --cell ct_pump_pair --diode-w 3u --diode-l 1u --switch-w 2u --switch-l 0.5u --c 40f
+VARIANT_sky130_ct_pump_pair_largest = --cell ct_pump_pair --diode-w 10u --diode-l 4u --switch-w 10u --switch-l 4u --c 200f
+VARIANT_sky130_ct_mim_pair_smallest = --cell ct_mim_pair --units 1 --c 2.65f
+VARIANT_sky130_ct_mim_pair_quad = --cell ct_mim_pair --units 4 --c 6f
+VARIANT_sky130_ct_mim_pair_largest = --cell ct_mim_pair --units 32 --c 200f
+VARIANT_sky130_ct_pfet_pair_smallest = --cell ct_pfet_pair --param w=0.42 --param l=0.15
+VARIANT_sky130_ct_pfet_pair_largest = --cell ct_pfet_pair --param w=10 --param l=4
+VARIANT_sky130_ct_pfet_pair_odd = --cell ct_pfet_pair --param w=1.005 --param l=0.155
 
 # sets of a random draw inside the ranges (seed 20261221) that once failed DRC, kept as variants
 VARIANTS_sky130 += ct_pump_pair_r2 ct_pump_pair_r3 ct_pump_pair_r4 ct_pump_pair_r7 ct_pump_pair_r12 \
   ct_pump_pair_r15 ct_pump_pair_r16 ct_pump_pair_r19 ct_mim_pair_r1 ct_mim_pair_r3 ct_mim_pair_r4 \
   ct_mim_pair_r5 ct_mim_pair_r6 ct_mim_pair_r7 ct_mim_pair_r8 ct_mim_pair_r9 ct_mim_pair_r10 ct_mim_pair_r11
-VARIANT_ct_pump_pair_r2 = --cell ct_pump_pair --diode-w 3.175 --diode-l 1.290 --switch-w 0.955 --switch-l 1.095 --c 3.72f
-VARIANT_ct_pump_pair_r3 = --cell ct_pump_pair --diode-w 2.660 --diode-l 0.875 --switch-w 1.400 --switch-l 1.385 --c 6.82f
-VARIANT_ct_pump_pair_r4 = --cell ct_pump_pair --diode-w 1.960 --diode-l 1.390 --switch-w 1.875 --switch-l 1.120 --c 11.08f
-VARIANT_ct_pump_pair_r7 = --cell ct_pump_pair --diode-w 3.275 --diode-l 1.315 --switch-w 2.565 --switch-l 1.640 --c 19.65f
-VARIANT_ct_pump_pair_r12 = --cell ct_pump_pair --diode-w 2.705 --diode-l 0.325 --switch-w 0.695 --switch-l 1.360 --c 18.40f
-VARIANT_ct_pump_pair_r15 = --cell ct_pump_pair --diode-w 2.935 --diode-l 1.765 --switch-w 3.475 --switch-l 1.510 --c 16.39f
-VARIANT_ct_pump_pair_r16 = --cell ct_pump_pair --diode-w 2.815 --diode-l 0.650 --switch-w 0.815 --switch-l 1.335 --c 13.15f
-VARIANT_ct_pump_pair_r19 = --cell ct_pump_pair --diode-w 3.985 --diode-l 1.535 --switch-w 0.985 --switch-l 0.505 --c 7.50f
-VARIANT_ct_mim_pair_r1 = --cell ct_mim_pair --units 2 --c 22.97f
-VARIANT_ct_mim_pair_r3 = --cell ct_mim_pair --units 4 --c 41.05f
-VARIANT_ct_mim_pair_r4 = --cell ct_mim_pair --units 4 --c 50.27f
-VARIANT_ct_mim_pair_r5 = --cell ct_mim_pair --units 7 --c 27.64f
-VARIANT_ct_mim_pair_r6 = --cell ct_mim_pair --units 6 --c 44.17f
-VARIANT_ct_mim_pair_r7 = --cell ct_mim_pair --units 4 --c 32.66f
-VARIANT_ct_mim_pair_r8 = --cell ct_mim_pair --units 7 --c 31.83f
-VARIANT_ct_mim_pair_r9 = --cell ct_mim_pair --units 8 --c 56.08f
-VARIANT_ct_mim_pair_r10 = --cell ct_mim_pair --units 6 --c 49.34f
-VARIANT_ct_mim_pair_r11 = --cell ct_mim_pair --units 5 --c 55.83f
+VARIANT_sky130_ct_pump_pair_r2 = --cell ct_pump_pair --diode-w 3.175 --diode-l 1.290 --switch-w 0.955 --switch-l 1.095 --c 3.72f
+VARIANT_sky130_ct_pump_pair_r3 = --cell ct_pump_pair --diode-w 2.660 --diode-l 0.875 --switch-w 1.400 --switch-l 1.385 --c 6.82f
+VARIANT_sky130_ct_pump_pair_r4 = --cell ct_pump_pair --diode-w 1.960 --diode-l 1.390 --switch-w 1.875 --switch-l 1.120 --c 11.08f
+VARIANT_sky130_ct_pump_pair_r7 = --cell ct_pump_pair --diode-w 3.275 --diode-l 1.315 --switch-w 2.565 --switch-l 1.640 --c 19.65f
+VARIANT_sky130_ct_pump_pair_r12 = --cell ct_pump_pair --diode-w 2.705 --diode-l 0.325 --switch-w 0.695 --switch-l 1.360 --c 18.40f
+VARIANT_sky130_ct_pump_pair_r15 = --cell ct_pump_pair --diode-w 2.935 --diode-l 1.765 --switch-w 3.475 --switch-l 1.510 --c 16.39f
+VARIANT_sky130_ct_pump_pair_r16 = --cell ct_pump_pair --diode-w 2.815 --diode-l 0.650 --switch-w 0.815 --switch-l 1.335 --c 13.15f
+VARIANT_sky130_ct_pump_pair_r19 = --cell ct_pump_pair --diode-w 3.985 --diode-l 1.535 --switch-w 0.985 --switch-l 0.505 --c 7.50f
+VARIANT_sky130_ct_mim_pair_r1 = --cell ct_mim_pair --units 2 --c 22.97f
+VARIANT_sky130_ct_mim_pair_r3 = --cell ct_mim_pair --units 4 --c 41.05f
+VARIANT_sky130_ct_mim_pair_r4 = --cell ct_mim_pair --units 4 --c 50.27f
+VARIANT_sky130_ct_mim_pair_r5 = --cell ct_mim_pair --units 7 --c 27.64f
+VARIANT_sky130_ct_mim_pair_r6 = --cell ct_mim_pair --units 6 --c 44.17f
+VARIANT_sky130_ct_mim_pair_r7 = --cell ct_mim_pair --units 4 --c 32.66f
+VARIANT_sky130_ct_mim_pair_r8 = --cell ct_mim_pair --units 7 --c 31.83f
+VARIANT_sky130_ct_mim_pair_r9 = --cell ct_mim_pair --units 8 --c 56.08f
+VARIANT_sky130_ct_mim_pair_r10 = --cell ct_mim_pair --units 6 --c 49.34f
+VARIANT_sky130_ct_mim_pair_r11 = --cell ct_mim_pair --units 5 --c 55.83f
+
+# the same ends on sg13g2, and one set whose sizes and MIM sides are odd multiples of the 5 nm grid
+VARIANTS_sg13g2 = ct_pump_pair_smallest ct_pump_pair_largest ct_pump_pair_odd ct_mim_pair_smallest \
+  ct_mim_pair_largest ct_mim_pair_odd ct_pfet_pair_smallest ct_pfet_pair_largest ct_pfet_pair_odd
+VARIANT_sg13g2_ct_pump_pair_smallest = --cell ct_pump_pair --diode-w 0.3u --diode-l 0.13u --switch-w 0.3u --switch-l 0.13u --c 2.15f
+VARIANT_sg13g2_ct_pump_pair_largest = --cell ct_pump_pair --diode-w 10u --diode-l 4u --switch-w 10u --switch-l 4u --c 200f
+VARIANT_sg13g2_ct_pump_pair_odd = --cell ct_pump_pair --diode-w 1.005u --diode-l 0.505u --switch-w 0.715u --switch-l 0.135u --c 16.02f
+VARIANT_sg13g2_ct_mim_pair_smallest = --cell ct_mim_pair --units 1 --c 2.15f
+VARIANT_sg13g2_ct_mim_pair_largest = --cell ct_mim_pair --units 32 --c 200f
+VARIANT_sg13g2_ct_mim_pair_odd = --cell ct_mim_pair --units 3 --c 25.93f
+VARIANT_sg13g2_ct_pfet_pair_smallest = --cell ct_pfet_pair --param w=0.3 --param l=0.13
+VARIANT_sg13g2_ct_pfet_pair_largest = --cell ct_pfet_pair --param w=10 --param l=4
+VARIANT_sg13g2_ct_pfet_pair_odd = --cell ct_pfet_pair --param w=1.005 --param l=0.135
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -44,7 +61,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: $(VENV)/built
 	@set -e; $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(PYTHON) -m coincidencetiler build --kit $(kit) --cell $(cell);))
-	@set -e; $(foreach kit,$(KITS),$(foreach name,$(VARIANTS_$(kit)),$(PYTHON) -m coincidencetiler build --kit $(kit) --name $(name) $(VARIANT_$(name));))
+	@set -e; $(foreach kit,$(KITS),$(foreach name,$(VARIANTS_$(kit)),$(PYTHON) -m coincidencetiler build --kit $(kit) --name $(name) $(VARIANT_$(kit)_$(name));))
 
 views: all
 	@for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/*.spice views/$$kit/; done

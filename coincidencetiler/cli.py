@@ -44,6 +44,8 @@ def parser():
     build.add_argument("--switch-w", help="switch width")
     build.add_argument("--switch-l", help="switch length")
     build.add_argument("--units", type=int, help="capacitor units a side (ct_mim_pair)")
+    build.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                       help="any parameter of the cell, a bare number in the unit of its range or with a prefix (1u, 12f)")
     build.add_argument("--name", help="name of the built cell, for a variant of the cell's own")
     build.add_argument("--out", type=Path, default=Path("build"))
     return top
@@ -63,7 +65,31 @@ def read_params(path):
     return table
 
 
-def given(args):
+UNIT_SCALES = {" um": 1e-6, " fF": 1e-15}
+
+
+def named(texts, module):
+    """--param NAME=VALUE pairs, each checked against the cell's own parameters and read in its unit."""
+    params = {}
+    for text in texts:
+        name, equals, value = text.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise BuildError(f"--param {text!r} is not NAME=VALUE")
+        if name not in module.DEFAULTS:
+            raise BuildError(f"unknown parameter {name}; known: {', '.join(sorted(module.DEFAULTS))}")
+        unit = module.LARGEST.get(name, (None, ""))[1]
+        if unit in UNIT_SCALES:
+            params[name] = si(value, UNIT_SCALES[unit], f"param {name}")
+        else:
+            try:
+                params[name] = int(value)
+            except ValueError:
+                raise BuildError(f"--param {name} {value!r} is not a whole number")
+    return params
+
+
+def given(args, module=None):
     params = read_params(args.params) if args.params else {}
     for option, name, scale in (("c", "c_ff", 1e-15), ("diode_w", "diode_w", 1e-6), ("diode_l", "diode_l", 1e-6),
                                 ("switch_w", "switch_w", 1e-6), ("switch_l", "switch_l", 1e-6)):
@@ -72,13 +98,15 @@ def given(args):
             params[name] = si(value, scale, option.replace("_", "-"))
     if args.units is not None:
         params["units"] = args.units
+    if args.param:
+        params.update(named(args.param, module or cell(args.cell)))
     return params
 
 
 def build(args):
     kit = kits.load(args.kit)
     module = cell(args.cell)
-    params = given(args)
+    params = given(args, module)
     if args.name is not None and not CELL_NAME.match(args.name):
         raise BuildError(f"--name {args.name!r} is not a cell name")
     record = module.build(kit, params)

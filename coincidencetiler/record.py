@@ -3,14 +3,6 @@ from dataclasses import dataclass, field, replace
 
 from coincidencetiler.geometry import Box, centred, snap_up
 
-# cut layer: lower metal, upper metal, cut width rule, and for each metal its enclosure and area rules
-VIAS = {
-    "mcon": ("li", "met1", "ct.1_a", (None, "li.6"), ("m1.5", "m1.6")),
-    "via": ("met1", "met2", "via.1a_a", ("via.5a", "m1.6"), ("m2.5", "m2.6")),
-    "via2": ("met2", "met3", "via2.1a_a", ("via2.4a", "m2.6"), ("via2.5", "m3.6")),
-    "via3": ("met3", "met4", "via3.1_a", ("via3.5", "m3.6"), ("m4.3", "m4.4a")),
-}
-STACK = ("li", "met1", "met2", "met3", "met4")
 HALVES = ("signal", "reference", "")
 
 
@@ -90,12 +82,21 @@ class Record:
     def via(self, net, cut, x, y, half=""):
         self.vias.append(Via(net, cut, x, y, half))
 
+    def stack_cuts(self, lower, upper):
+        metals = self.kit.metals
+        start, stop = metals.index(lower), metals.index(upper)
+        return [cut for cut, below, above in self.kit.vias()
+                if start <= metals.index(below) and metals.index(above) <= stop]
+
     def stack(self, net, lower, upper, x, y, half=""):
         """Vias from metal lower up to metal upper, all centred on x, y."""
-        start, stop = STACK.index(lower), STACK.index(upper)
-        for cut, (below, above, *_rest) in VIAS.items():
-            if start <= STACK.index(below) and STACK.index(above) <= stop:
-                self.via(net, cut, x, y, half)
+        for cut in self.stack_cuts(lower, upper):
+            self.via(net, cut, x, y, half)
+
+    def stack_pad_half(self, lower, upper):
+        """Half the side of the largest pad that a stack from lower to upper draws."""
+        return max(self.pad_half(cut, layer) for cut in self.stack_cuts(lower, upper)
+                   for layer, _ in self.via_pads(Via("", cut, 0, 0))[1:])
 
     def pin(self, net, layer, box):
         if net not in self.ports:
@@ -115,11 +116,16 @@ class Record:
 
     def via_pads(self, via):
         """The metal that a via draws, as (layer, Box), cut first."""
-        below, above, rule, low, high = VIAS[via.cut]
-        size = self.kit.nm(rule)
+        below, above = next((low, high) for cut, low, high in self.kit.vias() if cut == via.cut)
+        size = self.kit.nm(f"{via.cut}.size")
         cut = centred(via.x, via.y, size, size)
-        return [(via.cut, cut), (below, cut.grown(*pad_enclosure(self.kit, size, *low))),
-                (above, cut.grown(*pad_enclosure(self.kit, size, *high)))]
+        if below == "local":
+            low = pad_enclosure(self.kit, size, None, "local")
+            high = pad_enclosure(self.kit, size, "metal1.contact_end", above)
+        else:
+            low = pad_enclosure(self.kit, size, f"{via.cut}.below_end", below)
+            high = pad_enclosure(self.kit, size, f"{via.cut}.above_end", above)
+        return [(via.cut, cut), (below, cut.grown(*low)), (above, cut.grown(*high))]
 
     def pad_half(self, cut, layer):
         """Half the side of the pad that a via of kind cut draws on layer."""
@@ -146,16 +152,17 @@ class Record:
         return found
 
 
-def pad_enclosure(kit, cut, enclosure, area):
-    """Enclosure (x, y) of a square cut that meets the enclosure rule and the metal's area rule.
+def pad_enclosure(kit, cut, enclosure, metal):
+    """Enclosure (x, y) of a square cut that meets the enclosure rule and the metal's width and area rules.
 
-    Without an enclosure rule (li over mcon) the pad keeps the cut's width and grows in y alone."""
+    Without an enclosure rule (local interconnect over its contact) the pad keeps the cut's width and grows in
+    y alone."""
     grid = kit.grid
-    least = kit.rule(area) * 1e6 + 1
+    least = kit.rule(f"{metal}.area") * 1e6 + 1 if kit.has(f"{metal}.area") else 0
     if enclosure is None:
         side = math.ceil(least / cut / (2 * grid)) * 2 * grid
         return 0, max(0, snap_up((side - cut + 1) // 2, grid))
-    side = math.ceil(math.sqrt(least) / (2 * grid)) * 2 * grid
+    side = max(math.ceil(math.sqrt(least) / (2 * grid)) * 2 * grid, snap_up(kit.nm(f"{metal}.width"), 2 * grid))
     grow = snap_up(max(kit.nm(enclosure), (side - cut + 1) // 2), grid)
     return grow, grow
 

@@ -24,7 +24,7 @@ def run(tmp_path, capsys, *args):
     (["--kit", "sky130", "--cell", "ct_pump_pair", "--c", "0"], "c_ff must be positive, not 0"),
     (["--kit", "sky130", "--cell", "ct_mim_pair", "--units", "0"], "units must be positive, not 0"),
     (["--kit", "sky130", "--cell", "ct_pump_pair", "--diode-w", "0.415"], "below the narrowest sky130_fd_pr__nfet_01v8"),
-    (["--kit", "sky130", "--cell", "ct_pump_pair", "--diode-l", "0.14"], "below poly.1a"),
+    (["--kit", "sky130", "--cell", "ct_pump_pair", "--diode-l", "0.14"], "below the shortest sky130_fd_pr__nfet_01v8"),
     (["--kit", "sky130", "--cell", "ct_pump_pair", "--diode-w", "1.002"], "off the 0.005 um grid"),
     (["--kit", "sky130", "--cell", "ct_pump_pair", "--c", "twelve"], "is not a number"),
     (["--kit", "sky130", "--cell", "ct_mim_pair", "--diode-w", "1"], "unknown parameter diode_w"),

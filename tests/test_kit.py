@@ -42,7 +42,7 @@ def magic_values(text, kit, name):
         match = re.search(r"\(" + re.escape(name) + r"(?: - ([\w.]+))?\)", statement)
         if not match:
             continue
-        offset = kit.rule(match[1]) if match[1] else 0.0
+        offset = next(rule.value for rule in kit.rules.values() if rule.name == match[1]) if match[1] else 0.0
         body = statement.split('"')[0]
         found |= {round(int(word) / 1000 + offset, 4) for word in body.split() if word.isdigit()}
     return found
@@ -100,6 +100,8 @@ def test_unknown_kit():
 def test_unknown_rule_and_layer(sky130):
     with pytest.raises(kits.KitError):
         sky130.rule("poly.99")
+    with pytest.raises(kits.KitError, match="no rule for role implant.gate_space"):
+        sky130.rule("implant.gate_space")
     with pytest.raises(kits.KitError):
         sky130.layer("met9")
 

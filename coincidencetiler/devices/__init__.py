@@ -1,6 +1,6 @@
 from coincidencetiler.devices import mim, mos
 
-GENERATORS = {"nfet": mos, "mim": mim}
+GENERATORS = {"nfet": mos.NFET, "pfet": mos.PFET, "mim": mim}
 
 
 def generator(kind):

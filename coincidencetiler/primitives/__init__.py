@@ -1,6 +1,6 @@
-from coincidencetiler.primitives import mim_pair, pump_pair
+from coincidencetiler.primitives import mim_pair, pfet_pair, pump_pair
 
-CELLS = {"ct_pump_pair": pump_pair, "ct_mim_pair": mim_pair}
+CELLS = {"ct_pump_pair": pump_pair, "ct_mim_pair": mim_pair, "ct_pfet_pair": pfet_pair}
 
 
 def cell(name):

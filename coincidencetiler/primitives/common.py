@@ -1,3 +1,4 @@
+from coincidencetiler.devices import mim
 from coincidencetiler.geometry import snap_up
 
 
@@ -25,9 +26,14 @@ def merged(defaults, given):
 
 
 def plate_clearance(kit):
-    """Distance from the axis to a bottom plate's inner edge, so that plates across the axis keep capm.2b
-    and each capm keeps capm.11 from the other side's plate."""
-    gap = max(kit.nm("capm.2b"), kit.nm("capm.11") - kit.nm("capm.3"))
+    """Distance from the axis to a bottom plate's inner edge, so that the plates across the axis keep their
+    spacing, each MIM keeps its spacing to the other side's plate, and the top plate metals keep theirs at the
+    smallest MIM."""
+    enclosure = kit.nm("mim.bottom_enclosure")
+    overhang = mim.top_overhang(kit, round(kit.smallest_mim_side_um() * 1000))
+    top = kit.mim_metals[2]
+    gap = max(kit.nm("mim.bottom_space"), kit.nm_if("mim.unrelated_space") - enclosure,
+              kit.nm(f"{top}.space") + 2 * (overhang - enclosure))
     return snap_up(gap, 2 * kit.grid) // 2
 
 

@@ -1,3 +1,4 @@
+from coincidencetiler.devices import mim
 from coincidencetiler.geometry import Box
 from coincidencetiler.primitives.common import at_most, merged, plate_clearance, positive
 from coincidencetiler.record import Record, Zone
@@ -21,23 +22,30 @@ def build(kit, given=None):
     record = Record("ct_mim_pair", kit, list(PORTS), params=params)
 
     # one column a side, the units paired row by row across the axis
-    x1 = -plate_clearance(kit) - kit.nm("capm.3")
-    pitch = side_nm + kit.nm("capm.2a")
+    below, bottom, top = kit.mim_metals
+    x1 = -plate_clearance(kit) - kit.nm("mim.bottom_enclosure")
+
+    # plates far enough apart that the vias of two tabs keep their spacing
+    via = mim.down_cut(kit)
+    apart = max(0, kit.nm(f"{via}.space") - 2 * kit.nm(f"{via}.above_end"))
+    pitch = side_nm + max(kit.nm("mim.space"), 2 * kit.nm("mim.bottom_enclosure") + apart)
     placed = [record.device(f"SC{i}", "mim", cap, {"top": "S_TOP", "bottom": "S_BOT"}, x1 - side_nm, i * pitch,
                             half="signal") for i in range(units)]
-    for lower, upper in zip(placed, placed[1:]):
-        below, above = record.outline(lower), record.outline(upper)
-        record.wire("S_BOT", "met3", Box(below.x0, below.y1, below.x1, above.y0), "signal")
+    # pieces that already overlap, where a plate's enclosure exceeds half the MIM spacing, need no join
+    def join(net, layer, low, high):
+        if high.y0 > low.y1:
+            record.wire(net, layer, Box(low.x0, low.y1, low.x1, high.y0), "signal")
 
-        # a strap narrower than a plate over 3 um would leave two met4.5a halo pieces closer than 0.4 um
-        top_low, top_high = record.terminal(lower, "top"), record.terminal(upper, "top")
-        record.wire("S_TOP", "met4", Box(top_low.x0, top_low.y1, top_low.x1, top_high.y0), "signal")
-        bottom_low, bottom_high = record.terminal(lower, "bottom"), record.terminal(upper, "bottom")
-        record.wire("S_BOT", "met2", Box(bottom_low.x0, bottom_low.y1, bottom_low.x1, bottom_high.y0), "signal")
+    for lower, upper in zip(placed, placed[1:]):
+        join("S_BOT", bottom, record.outline(lower), record.outline(upper))
+
+        # a strap narrower than a plate over 3 um would leave two pieces of sky130's met4.5a halo closer than 0.4 um
+        join("S_TOP", top, record.terminal(lower, "top"), record.terminal(upper, "top"))
+        join("S_BOT", below, record.terminal(lower, "bottom"), record.terminal(upper, "bottom"))
 
     record.mirror_half(REFERENCE)
-    top, bottom = record.terminal(placed[0], "top"), record.terminal(placed[0], "bottom")
-    for net, layer, box in (("S_TOP", "met4", top), ("S_BOT", "met2", bottom)):
+    top_plate, bottom_plate = record.terminal(placed[0], "top"), record.terminal(placed[0], "bottom")
+    for net, layer, box in (("S_TOP", top, top_plate), ("S_BOT", below, bottom_plate)):
         record.pin(net, layer, box)
         record.pin(REFERENCE[net], layer, box.mirrored(0))
     record.zone = Zone(-plate_clearance(kit), plate_clearance(kit), ())
