@@ -90,3 +90,30 @@ def test_variant_takes_its_own_name(tmp_path, capsys):
     layout = db.Layout()
     layout.read(str(out / "sky130" / "ct_mim_pair_one.gds"))
     assert layout.top_cell().name == "ct_mim_pair_one"
+
+
+def test_param_takes_the_parameters_unit_or_a_prefix(tmp_path, capsys):
+    code, err, out = run(tmp_path, capsys, "--kit", "sg13g2", "--cell", "ct_pump_pair", "--param", "diode_w=1.5",
+                         "--param", "switch_l=130n", "--param", "c_ff=0.02p")
+    assert code == 0, err
+    netlist = (out / "sg13g2" / "ct_pump_pair.spice").read_text()
+    assert "XSMD S_IN S_IN S_OUT VSS sg13_lv_nmos w=1.5u l=0.5u" in netlist
+    assert "XSMR S_IN RST S_OUT VSS sg13_lv_nmos w=1u l=0.13u" in netlist
+    # 1.5 fF/um2 w l plus 0.04 fF/um on the perimeter gives 20 fF at 3.6 um
+    assert "XSMC S_OUT S_PHI cap_cmim w=3.6u l=3.6u" in netlist
+
+
+def test_param_overrides_option_and_file(tmp_path, capsys):
+    code, err, out = run(tmp_path, capsys, "--kit", "sky130", "--cell", "ct_pump_pair", "--params", str(CASES / "pump_pair.toml"),
+                         "--diode-w", "2u", "--param", "diode_w=2.5", "--param", "c_ff=12")
+    assert code == 0, err
+    netlist = (out / "sky130" / "ct_pump_pair.spice").read_text()
+    assert "XSMD S_IN S_IN S_OUT VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5" in netlist and "w=2.3 l=2.3" in netlist
+
+
+def test_smallest_sg13g2_sizes_are_accepted(tmp_path, capsys):
+    code, err, out = run(tmp_path, capsys, "--kit", "sg13g2", "--cell", "ct_pump_pair", "--c", "2.15f",
+                         "--diode-w", "0.3", "--diode-l", "0.13")
+    assert code == 0, err
+    netlist = (out / "sg13g2" / "ct_pump_pair.spice").read_text()
+    assert "w=0.3u l=0.13u" in netlist and "cap_cmim w=1.145u l=1.145u" in netlist

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from coincidencetiler import kits
+from coincidencetiler.kits import sg13g2
 
 NUMBER = re.compile(r"\d+\.\d+|\d+")
 
@@ -48,16 +50,92 @@ def magic_values(text, kit, name):
     return found
 
 
-@pytest.mark.parametrize("rule", kits.load("sky130").rules.values(), ids=lambda rule: rule.name)
-def test_rule_is_the_kits(rule):
-    kit = kits.load("sky130")
+OUTPUT = re.compile(r"""\.output\(\s*(['"])(.+?)\1\s*,\s*(['"])(.*?)\3\s*\)""", re.S)
+
+
+def ihp_values(text, name, defaults):
+    """Values of the output statements that report rule name in one of the sg13g2 decks, in um.
+
+    A message that ends in "= value" (or names the grid "of 5 nm") states its value; otherwise the value is the tech file's entry that the
+    statement's block reads. A name built in a loop (M#{n}.a) matches any word in its hole."""
+    found, start = set(), 0
+    for match in OUTPUT.finditer(text):
+        block, start = text[start:match.start()], match.end()
+        pattern = r"\w+".join(re.escape(part) for part in re.split(r"#\{[^}]*\}", match[2]))
+        if not re.fullmatch(pattern, name):
+            continue
+        stated = re.findall(r"(?:=|grid of)\s*(\d+(?:\.\d+)?)\s*(nm)?", match[4])
+        if stated:
+            number, unit = stated[-1]
+            found.add(round(float(number) * (1e-3 if unit else 1.0), 6))
+        found |= {float(defaults[key]) for key in re.findall(r"drc_rules\['(\w+)'\]", block)}
+    return found
+
+
+def rules_of(name):
+    return [(name, role) for role in kits.load(name).rules]
+
+
+@pytest.mark.parametrize("kit_name, role", rules_of("sky130") + rules_of("sg13g2"), ids=lambda value: value)
+def test_rule_is_the_kits(kit_name, role):
+    kit = kits.load(kit_name)
+    rule = kit.rules[role]
     text = kit_file(rule.source)
     if rule.source.endswith(".tech"):
         values = magic_values(text, kit, rule.name)
+    elif kit_name == "sg13g2":
+        defaults = json.loads(kit_file(sg13g2.DECKS + "sg13g2_tech_default.json"))["drc_rules"]
+        values = ihp_values(text, rule.name, defaults)
     else:
         values = klayout_values(text, rule.name)
     assert values, f"{rule.name} is not in {rule.source}"
     assert any(abs(value - rule.value) < 1e-6 for value in values), f"{rule.name}: {rule.value} not among {sorted(values)}"
+
+
+def test_ihp_reader_takes_the_block_or_the_message():
+    defaults = {"Cnt_a": "0.16", "Cnt_b": "0.18"}
+    text = ("cnt_a_value = drc_rules['Cnt_a'].to_f\n  x.output('Cnt.a', \"Cont width: #{cnt_a_value} um\")\n"
+            "cnt_b_value = drc_rules['Cnt_b'].to_f\n  y.output('Cnt.b', \"Cont space\")\n"
+            "end.().output(\"Act.c\", \"Min. Activ drain/source extension = 0.23\")\n"
+            "z.output(\"M#{n}.a\", \"Metal width\")\n"
+            "g.output(\n \"#{base}_Offgrid\", \"on a drawing grid of 5 nm)\")\n")
+    assert ihp_values(text, "Cnt.a", defaults) == {0.16}
+    assert ihp_values(text, "Cnt.b", defaults) == {0.18}
+    assert ihp_values(text, "Act.c", defaults) == {0.23}
+    assert ihp_values(text, "M3.a", defaults) == set()
+    assert ihp_values(text, "Cnt.x", defaults) == set()
+    assert ihp_values(text, "metal1_drw_Offgrid", defaults) == {0.005}
+
+
+@pytest.mark.parametrize("name", kits.names())
+def test_every_role_is_mapped_or_marked_absent(name):
+    kit = kits.load(name)
+    assert set(kit.rules) | set(kit.absent) == set(kit.roles())
+    assert not set(kit.rules) & set(kit.absent)
+    for role in kit.absent:
+        with pytest.raises(kits.KitError, match=f"no rule for role {re.escape(role)}: "):
+            kit.rule(role)
+        assert kit.nm_if(role) == 0
+    with pytest.raises(kits.KitError, match="no rule for role poly.nothing"):
+        kit.has("poly.nothing")
+
+
+# deck variable of each layer role in rule_decks/layers_def.drc
+SG13G2_LAYER_NAMES = {"diff": "activ_drw", "tap": "activ_drw", "poly": "gatpoly_drw", "contact": "cont_drw",
+                      "p_implant": "psd_drw", "nwell": "nwell_drw", "via5": "topvia1_drw", "metal6": "topmetal1_drw",
+                      "metal6.pin": "topmetal1_pin", "metal6.label": "topmetal1_text", "mim": "mim_drw",
+                      "mim_contact": "vmim_drw", "boundary": "prboundary_drw"}
+
+
+def test_sg13g2_layers_are_the_decks():
+    text = kit_file(sg13g2.DECKS + "layers_def.drc")
+    declared = {name: (int(layer), int(datatype))
+                for name, layer, datatype in re.findall(r"^(\w+) = (?:get_polygons|labels)\((\d+), (\d+)\)", text, re.M)}
+    kit = kits.load("sg13g2")
+    for role, layer in kit.layers.items():
+        name = SG13G2_LAYER_NAMES.get(role) or role.replace(".label", "_text").replace(".pin", "_pin")
+        name = name if "_" in name else name + "_drw"
+        assert declared.get(name) == layer, f"{role}: {layer} is not {name} of layers_def.drc"
 
 
 def test_magic_reader_adds_the_base_rule():
@@ -65,6 +143,40 @@ def test_magic_reader_adds_the_base_rule():
     text = ' surround v2/m2 *m2,rm2 45 directional \\\n\t"Metal2 overlap of via2 < %d in one direction (via2.4a - via2.4)"\n'
     assert magic_values(text, kit, "via2.4a") == {0.085}
     assert magic_values(text, kit, "via2.4") == set()
+
+
+def test_sg13g2_mim_capacitance_by_hand():
+    # 1.5 fF/um2 on w l and 0.04 fF/um on the perimeter
+    kit = kits.load("sg13g2")
+    assert kit.mim_ff(2.775, 2.775) == pytest.approx(1.5 * 2.775 ** 2 + 0.04 * 4 * 2.775)
+    # MIM.f asks 1.3 um2, so the smallest square is 1.145 um and not MIM.a's 1.14 um
+    assert kit.smallest_mim_side_um() == 1.145
+    assert kit.smallest_mim_ff() == pytest.approx(1.5 * 1.145 ** 2 + 0.16 * 1.145)
+    assert kit.mim_side_um(12.0) == 2.775
+    with pytest.raises(kits.KitError, match="below the smallest cap_cmim"):
+        kit.mim_side_um(2.14)
+    assert kit.mim_side_um(2.15) == 1.145
+
+
+def test_sg13g2_mim_model_coefficients_are_the_kits():
+    corners = kit_file("ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib")
+    typical = re.search(r"\.LIB cap_typ\n(.*?)\.ENDL cap_typ", corners, re.S)[1]
+    assert re.search(r"\.param cap_carea = 1\.5E-15\n", typical)
+    model = kit_file("ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib")
+    assert re.search(r"\.model cmim_core C \(.*CJ=cap_carea CJSW=40E-18\)", model)
+    # w and l reach the capacitor in um (sf = 1e-6), so CJ is per um2 and CJSW per um
+    assert re.search(r"C1 1 MINUS cmim_core l=l/sf w=w/sf", model) and ".param sf=1E-6" in model
+
+
+def test_sg13g2_devices_are_the_models():
+    kit = kits.load("sg13g2")
+    fets = kit_file(kit.fet_source)
+    caps = kit_file("ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib")
+    for kind in ("nfet", "pfet"):
+        header = re.search(r"\.subckt " + kit.device(kind) + r" d g s b\n\+ (.*)", fets)[1]
+        assert re.search(r"\bwmin=0\.15e-6\b", header) and kit.fet_w_min_um == 0.15
+    assert re.search(r"\.subckt cap_cmim PLUS MINUS", caps)
+    assert kit.supply == 1.2
 
 
 def test_mim_capacitance_by_hand(sky130):

@@ -1,11 +1,13 @@
 from collections import Counter
 from dataclasses import replace
 
+import klayout.db as db
 import pytest
 
+from coincidencetiler import kits
 from coincidencetiler.geometry import Box
+from coincidencetiler.primitives import cell
 from coincidencetiler.writers import gds
-
 
 
 def drawn_halves(record):
@@ -82,3 +84,17 @@ def test_box_mirror():
     assert Box(-30, 0, -10, 5).mirrored(0) == Box(10, 0, 30, 5)
     with pytest.raises(ValueError):
         Box(0, 0, 0, 5)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_pfet_pair_shares_one_well_across_the_axis(kit):
+    record = cell("ct_pfet_pair").build(kits.load(kit))
+    assert differences(record) == []
+    crossing = {(wire.net, wire.layer) for wire in record.wires if wire.box.x0 < record.axis < wire.box.x1}
+    assert {net for net, layer in crossing if not layer.endswith("_implant")} == {"B"}
+    assert all(net == "" for net, layer in crossing if layer.endswith("_implant"))
+    wells = db.Region()
+    for layer, box in gds.shapes(record):
+        if layer == "nwell":
+            wells.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    assert wells.merged().count() == 1
