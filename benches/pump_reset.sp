@@ -15,6 +15,8 @@ Vrphi r_phi 0 0
 
 .meas tran residual_20ns_mv find par('1000*(v(s_out)-v(s_in))') at=20n
 .meas tran residual_100ns_mv find par('1000*(v(s_out)-v(s_in))') at=100n
-.meas tran fall_1e_ns when par('v(s_out)-v(s_in)')={vstep*0.3679} fall=1
-.meas tran fall_36mv_ns when par('v(s_out)-v(s_in)')=0.036 fall=1
+.meas tran fall_1e when par('v(s_out)-v(s_in)')={vstep*0.3679} fall=1
+.meas tran fall_36mv when par('v(s_out)-v(s_in)')=0.036 fall=1
+.meas tran fall_1e_ns param='fall_1e*1e9'
+.meas tran fall_36mv_ns param='fall_36mv*1e9'
 .end

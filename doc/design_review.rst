@@ -4,15 +4,24 @@ Design review findings
 The plan of coincidencetiler was examined once before design work began, by
 reading and hand arithmetic and without simulation. Twelve findings (R1 to R12)
 were raised, and the plan was changed for each of them. Two more (R13 and R14)
-came from runs on the first signed-off cells. The table below gives each of
-these findings with the test or run that covers it.
+came from runs on the first signed-off cells, and five (R15 to R19) from a
+further reading of the plan as revised for those two. The last eight (R20 to
+R27) came from probe runs of two pumps outside the project, with ideal 200 MHz
+clocks and ideal sources, N = 4 and C = Cout = 12 fF, started from VSS unless
+the row states otherwise. These runs do not replace the benches of the project.
+The table below gives each finding with the test or run that covers it.
 
-The project holds the first two cells on SKY130, ct_pump_pair and ct_mim_pair,
-with variants at the ends of their ranges. Their placement records, their
-pytest tests and ``signoff run signoff/sky130.toml`` (DRC, LVS and extraction of
-every cell and variant) are in place. No hand model, half-symmetry check,
-slice, latch, bench on a slice or fault exists yet, so most findings are not
-covered yet.
+The project holds three cells, drawn from the same cell code on SKY130 and
+SG13G2, each with variants at the ends of its ranges. ct_pump_pair has one
+plain diode stage per side, made of the diode-connected NMOS, an NMOS reset
+switch across the stage with its gate on RST, and the pump MIM. ct_mim_pair is
+the interdigitated MIM pair. ct_pfet_pair holds two mirrored PMOS in one
+n-well, which keeps the PMOS generator under DRC and LVS until the latch and
+the arbiter use it. DRC, LVS and extraction pass for every cell and variant in
+``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``,
+and the bench pump_reset has been run on both kits. No hand model, slice, latch,
+flip-flop, clock gate, arbiter, sampler, half-symmetry or row check, fault, or
+bench other than pump_reset exists yet, so most findings are not covered yet.
 
 Findings
 --------
@@ -230,14 +239,233 @@ Findings
        full plate width, as the bottom plates are on met3. Each parameter
        range has an upper end, and a build outside a range stops with one
        error line and writes nothing.
-     - Covered. The 18 failing sets are variants under their own names in
-       the SKY130 sign-off configuration, beside variants at both ends of
-       every range, and drc, lvs and pex pass for all 26 cells in
-       ``signoff run signoff/sky130.toml``. The pytest tests build every
-       variant and check that it is on the grid with mirrored halves, that a
-       wire or pin 1 nm off the grid stops the writer, and that a value just
-       past each upper end stops the build. A random draw at a later review
-       is a score, not a gate.
+     - Covered. The 18 failing sets are variants under their own names in the
+       SKY130 sign-off configuration, beside variants at both ends of every
+       range, and drc, lvs and pex pass for all 31 cells (the 26 before,
+       ct_pfet_pair with its three variants and ct_pump_pair_uneven) in
+       ``signoff run signoff/sky130.toml``. On SG13G2 the configuration lists
+       variants at both ends of every range and one set whose sizes and MIM
+       sides are odd multiples of the 5 nm grid, and drc, lvs and pex pass for
+       all 13 SG13G2 cells in ``signoff run signoff/sg13g2.toml``. A draw of
+       48 sets on SG13G2 (seed 20261224) found one more fault, a narrow diode
+       beside a wide switch whose node k bar met the switch's source strip in
+       a 0.14 um neck (M1.a). The bar is now laid over both strips, and that
+       set is the variant ct_pump_pair_uneven on both kits. The pytest
+       tests build every variant and check that it is on the grid with mirrored
+       halves, that a wire or pin 1 nm off the grid stops the writer, and that
+       a value just past each upper end stops the build. A random draw at a
+       later review is a score, not a gate.
+   * - R15
+     - With the start from VSS, a device that resets node 3 to VSS with its
+       gate on node 2 turns on once node 2 passes a threshold, early in the
+       conversion. It then empties node 3 in much less than one clock step, and
+       the ramp does not reach VDD. During the reset node 2 is at VSS, so the
+       device is off and node 3 is not reset at all.
+     - medium
+     - Every device to VSS on a node that rises above VDD is a stack, with the
+       reset signal on its lowest gate and its upper gates at VDD. A gate taken
+       from a lower pump node is used only for a switch across a stage.
+     - Not covered yet. ct_pump_pair has one reset switch across its stage,
+       with its gate on RST. The stacked reset devices, drawn once the hand
+       model has chosen the start, will cover it.
+   * - R16
+     - With the start from VSS, node 1 is held at VSS during tracking, so the
+       first diode has the whole held voltage from gate to source. At
+       vref_pos 1 on SKY130 (about 1.2 V) a 1 um by 0.5 um diode passes some 70
+       uA from the hold capacitor through the sampler into the reset device.
+       Over 20 ns this costs about 3 pJ at tt and 5 pJ at ff_cold, which the
+       energy budget does not count, and the drop that this current makes
+       across the sampling gate adds a mismatch that the offset budget does not
+       include. The ideal sources of the array benches would hide it.
+     - medium
+     - A matched series transmission gate is placed between each hold capacitor
+       and its first diode, and it is open while CLK_SMP is low. The kickback
+       and energy benches report the current taken while tracking, at ff_cold
+       and at the top of the range.
+     - Not covered yet. The sampler pair and its series gate are not drawn. The
+       kickback and energy benches, run on the extracted slice, will cover it.
+   * - R17
+     - At 10 MS/s CLK_SMP is high for 80 ns. A slice that decides at 90 ns at
+       ss_cold passes decision_time, which is measured with CLK_SMP high for
+       200 ns, but has no decision when CLK_SMP falls in the energy bench. The
+       energy row then prints no figure and fails, and decision_short_reset
+       counts the decision as missing.
+     - medium
+     - The hand model closes the decision time of the lowest level at ss_cold
+       against 80 ns less the latch, flip-flop and arbiter delays and a stated
+       margin, and prints it beside the specification's limit of 100 ns.
+     - Not covered yet. The decision time closed against 80 ns in the hand
+       model will cover it, and the decision_time, energy and
+       decision_short_reset rows will hold it on the slice.
+   * - R18
+     - The bench pump_reset resets one 14 fF node toward an ideal source. With
+       a switch across each stage, five switches lie in series between RAMP and
+       the hold capacitor, and the Elmore time constant at RAMP is 14 to 27
+       times that of the bench. A switch that only just passes on one stage
+       leaves hundreds of mV on the upper nodes after 20 ns.
+     - medium
+     - Either start is judged at ss_cold on the whole extracted chain, with its
+       sampler and hold capacitor, from the node voltages that an underrange
+       and an overrange conversion leave. After 20 ns every node and RAMP must
+       be within 0.5 mV of its start.
+     - Not covered yet. The bench pump_reset has been run on one stage only.
+       The decision_short_reset row, run on the whole extracted chain of the
+       slice, will cover it.
+   * - R19
+     - The specification's fast corners put VDD at 1.98 V on SKY130, above the
+       1.95 V that the kit documents for its 1.8 V devices. Every clock driver
+       is then over the rating whatever the pump does, and the stress row could
+       never pass.
+     - medium
+     - The stress row holds the gate-source, gate-drain and drain-source
+       voltage of each device against the larger of the documented rating and
+       the VDD of the corner, so the pump may add no stress beyond what the
+       supply gives. SG13G2 is held the same way (1.65 V documented, 1.32 V at
+       its fast corners). The gate-to-bulk voltage is reported and not held,
+       because with source and drain above the bulk the oxide sees the
+       gate-to-channel voltage, which the other two figures bound.
+     - Not covered yet. The stress row stands in both sign-off configurations
+       and is open in the pending list, but no stress bench exists. The stress
+       row, run by that bench on the extracted slice at the fast corners, will
+       cover it.
+   * - R20
+     - In 40 Monte Carlo runs with VIN equal to VREF the pump offset sigma was
+       48 to 82 mV on SKY130 and 25 to 30 mV on SG13G2 with 1 um by 0.5 um
+       diodes, and 23 to 39 mV and 11.5 mV with 2 um by 1 um diodes. On SG13G2
+       the diode mismatch alone gave 34 mV, against 9 mV from the capacitors
+       and 7 mV from the reset devices. From VSS the SKY130 ramp moved only
+       about 0.24 V per volt of input at its crossing, so the spread of the
+       diode drops reaches the input at least in full.
+     - high
+     - The hand model closes the pump share of the offset on the measured
+       spread. It chooses among the start from the held voltage, which divides
+       the spread of the asymptote by (VDD - VIN) / (V_S - VIN), larger diodes
+       with capacitors that keep their load small, a charge-transfer switch
+       that takes the diode drop out of the asymptote, and a diode body that
+       follows its source. The offset rows of the slice hold the result.
+     - Not covered yet. ct_pump_pair has one plain diode stage per side at the
+       first-run size. The hand model and its stage choice will cover it, and
+       the offset rows on the extracted slice will hold the result.
+   * - R21
+     - With Cout equal to C the ramp climbs in whole clock steps, because for
+       even N only one phase drives the output diode. A crossing that falls on
+       a clock edge moves by 0.04 to 0.09 ps/mV on SG13G2 and about 0.1 ps/mV
+       on SKY130, so 20 mV gives 1 to 2 ps, less than a latch and an arbiter
+       can be matched to. An offset taken as a time difference divided by a
+       time gain is wrong there.
+     - medium
+     - Cout is made large enough that the output diode and Cout filter the
+       steps, and the least time gain over the range holds the ramp_gain row.
+       The threshold search starts from the ramp difference at the first trip,
+       which stays valid on a clock edge, and settles on the decisions.
+     - Not covered yet. The ramp_gain row stands in both sign-off
+       configurations and is open in the pending list, but the ramp bench does
+       not exist. The hand model will choose Cout, and the ramp_gain row will
+       hold it.
+   * - R22
+     - Started from VSS on SG13G2 at tt, the pump nodes fell to -0.46 to -0.55
+       V in the first period and refilled from VSS through the reset devices
+       and junctions. Every VIN from 0.1 V to 0.5 V then crossed after the same
+       clock edge.
+     - medium
+     - The input range begins above the point where the input still moves the
+       crossing by the least time gain at every corner, or the start keeps the
+       nodes from falling below VSS.
+     - Not covered yet. The hand model will set the bottom of the input range
+       together with the start and the stage choice, and the ramp_gain row will
+       hold it at every corner.
+   * - R23
+     - Through the capacitance of the output diode the ramp drops about 40 mV
+       at each falling edge of the phase that drives that diode. On SG13G2, 41
+       of 108 swept ramps fell back below VDD after first crossing it.
+     - medium
+     - The latch holds from the first crossing of VDD, and the ramp bench
+       reports the first crossing.
+     - Not covered yet. No latch is drawn yet. A latch that holds from the
+       first crossing will cover it, and the ramp bench will report that
+       crossing.
+   * - R24
+     - At ff the nodes reached 3.16 V on SKY130 with N = 4, which put 3.16 V
+       from drain to source on the RAMP reset device and from gate to bulk on
+       the output diode. On SG13G2 they reached 1.96 V, against the 1.65 V that
+       the process specification of the kit gives for lv devices.
+     - medium
+     - The reset devices are stacked (R15), the upper diodes have a body that
+       follows the source, and the stage design limits the node swing. The
+       stress row holds each of them against the larger of the documented
+       rating and the VDD of the corner (R19).
+     - Not covered yet. The hand model and its stage choice will cover it, and
+       the stress row on the extracted slice will hold it.
+   * - R25
+     - Started from the held input with an ideal reset, the ramp moved 0.6 to
+       0.94 V per volt of input at its crossing, three times as much as from
+       VSS, and the pump offset fell with it. On SG13G2 it was 7 to 10 mV with
+       1 um by 0.5 um diodes and 12 fF, and 2.1 to 3.3 mV with 4 um by 2 um
+       diodes and capacitors of 48 fF and 96 fF, but that pump crossed only at
+       107.5 ns at ss for VIN of 0.1 V. On SKY130 it was 17 to 26 mV, and 9 to
+       15 mV with the large pump, nearly all of it from the diodes, and the
+       large pump did not cross within 600 ns at ss with low capacitance. A
+       Cout of four to eight times C left the staircase in place, because the
+       output diode passes most of each step within 100 ps of the clock edge,
+       and the least time gain stayed at 0.16 to 0.6 ps/mV.
+     - high
+     - On SKY130 neither plain diodes nor size alone close offset and decision
+       time together. The hand model weighs the stage of the Dickson-pump
+       paper, read as a charge-transfer switch beside each diode in the manner
+       of Wu and Chang with separate reset devices, and a diode body that
+       follows its source, against these figures. No slice is drawn at a point
+       that the hand model shows cannot close. Where no point closes on a kit,
+       the best one is drawn and its miss is listed with its figure.
+     - Not covered yet. The hand model and its stage choice will cover it, and
+       the offset and decision_time rows on the extracted slice will hold the
+       point that is drawn.
+   * - R26
+     - Started from the held input with 24 fF capacitors and 1 um by 0.5 um
+       devices, the SKY130 pump offset sigma was 12 to 16 mV with a simple
+       charge-transfer switch (gate on node k+1), 14 to 19 mV with a
+       dynamically controlled one, and 9 to 18 mV with each diode body held at
+       its lower terminal by an ideal source. All three crossed within 73 ns at
+       every corner for under 2 pJ, but each put more than 1.98 V between two
+       terminals of a device at ff, because a diode that blocks sees about
+       twice the clock step less its drop, up to 3 V. On SG13G2 the switches
+       pumped only at minimum length, where their own mismatch gave 6 to 9 mV.
+       Plain diodes there at N = 6, with capacitors of 48 fF and 96 fF and 4 um
+       by 2 um diodes, gave 1.9 to 2.8 mV, crossed within 77.5 ns at every
+       corner over VIN of 0.1 V to 0.9 V, took 5.1 pJ a slice and kept every
+       terminal pair within 1.32 V at ff. An NMOS reset with its gate at VDD
+       passes only up to about 0.45 V at ss on SG13G2.
+     - high
+     - On SG13G2 the pumps have a point that closes offset, decision time,
+       energy and stress, and its start from the held voltage needs a boosted
+       or transmission-gate reset above about 0.45 V. On SKY130 none of these
+       stages closes the offset, and the stress row needs a clock step that a
+       diode can block, such as a limited clock swing. The hand model records
+       every attempt on SKY130 with its best figure. A row that analysis and
+       three recorded attempts show to be out of reach stays listed with that
+       figure.
+     - Not covered yet. The hand model and its stage choice will cover it on
+       each kit, and the offset and stress rows on the extracted slice will
+       hold the result.
+   * - R27
+     - Holding one phase high during the reset kicked every node on that phase
+       a whole clock step below its start at the first edge. On SKY130 (N = 6,
+       2 um by 1 um diodes, C of 96 fF, Cout of 192 fF, start from the held
+       input) holding both phases low made the pump cross about a quarter
+       sooner and lowered the pump offset from 11.3, 7.5 and 4.8 mV to 6.0, 5.4
+       and 3.6 mV at 0.3, 0.7 and 1.1 V, for 11.5 pJ in both pumps and 44 ns at
+       ss with low capacitance. N = 8 with 4 um by 2 um diodes at 96 fF gave
+       6.0, 3.5 and 2.9 mV but needed 144 fF or more to cross in time at ss, at
+       50 to 63 pJ. The blocking diode still saw 2.88 V at ff, and clocks
+       limited to 1.4 V met the stress bound but then crossed at ss only from
+       0.7 V up.
+     - medium
+     - The clock gate holds both phases of a pump low while the pump is held or
+       stopped, and the first edge of a conversion raises one of them. On
+       SKY130 the hand model weighs offset against energy on these figures, and
+       the stress row there needs a design that blocks twice the clock step or
+       ends as a recorded miss.
+     - Not covered yet. The clock gate is not drawn. The clock gate pair and
+       its bench will cover it.
 
 Second reading of the plan
 --------------------------
@@ -245,7 +473,7 @@ Second reading of the plan
 A second reading of the plan examined the clock timing at the sampling rate and
 at the start of a conversion. Two cases held for the plan. For each, a rule now
 stands in the Clock timing section of the Comparator slice page, and a project
-row is written into the SKY130 sign-off configuration. Both rows are listed as
+row is written into both sign-off configurations. Both rows are listed as
 open in the pending list, because the slice and its conversion bench are not
 built yet. The slice does not exist, so neither case was run as stated. The
 reset of case 1 was run on the one block that exists, as described below. Case 2
@@ -352,3 +580,82 @@ circuit must change (for example a reset gate driven above VDD, or a reset of
 every node to VSS with the pump started from 0 V), which is the stage choice of
 the hand model. The row decision_short_reset stays open in the pending list
 until the slice and its conversion bench exist and the row passes.
+
+The same bench was run on the extracted SG13G2 ct_pump_pair, with its default
+1 um by 0.5 um switch (``signoff sim signoff/sg13g2.toml pump_reset --corner
+ss_cold --at vhold=0.1,0.2,0.3,0.4,0.45,0.5,0.55,0.6,0.7,0.8,0.9 --at
+vstep=1.0``, the same at tt, and both again with ``--at vstep=0.6``). The table
+gives what remains of the step after 20 ns and after 100 ns. Every held voltage
+from 0.1 V to 0.5 V left less than 0.001 mV at both corners and both steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vhold
+     - step
+     - ss_cold, 20 ns
+     - ss_cold, 100 ns
+     - tt, 20 ns
+     - tt, 100 ns
+   * - 0.55 V
+     - 1.0 V
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.60 V
+     - 1.0 V
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.70 V
+     - 1.0 V
+     - 917 mV
+     - 634 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.80 V
+     - 1.0 V
+     - 999 mV
+     - 996 mV
+     - 0.01 mV
+     - 0.00 mV
+   * - 0.90 V
+     - 1.0 V
+     - 1000 mV
+     - 1000 mV
+     - 852 mV
+     - 411 mV
+   * - 0.70 V
+     - 0.6 V
+     - 543 mV
+     - 351 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.80 V
+     - 0.6 V
+     - 599 mV
+     - 597 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - 0.90 V
+     - 0.6 V
+     - 600 mV
+     - 600 mV
+     - 498 mV
+     - 200 mV
+
+The edge lies between 0.6 V and 0.7 V at ss_cold (VDD 1.08 V) and between
+0.8 V and 0.9 V at tt (VDD 1.2 V), for both steps, since the last part of the
+settling depends on VDD less vhold and not on the start. sg13_lv_nmos is a PSP
+model without a VTH0, so the hand estimate took the threshold that the model
+reports at its operating point, from a separate ngspice run of a 1 um by 0.5 um
+device with its source at vhold: 0.445 V at 0.6 V and 0.455 V at 0.7 V at
+ss_cold, and 0.374 V at 0.8 V and 0.383 V at 0.9 V at tt. VDD less that
+threshold equals vhold at about 0.63 V at ss_cold and 0.82 V at tt, inside the
+intervals that the runs give. On SG13G2 the start from the held voltage with
+this switch therefore holds only below about 0.6 V at ss_cold, against the input
+range of 0.1 V to 0.9 V that the probe runs of R26 used. One transient of this
+bench at tt took 0.45 s to 0.61 s of analysis time in ngspice (the "Total
+analysis time" line of the log of each of the eleven runs at a 1.0 V step).

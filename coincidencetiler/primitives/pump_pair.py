@@ -70,8 +70,8 @@ def build(kit, given=None):
     in_bar = record.wire("S_IN", "metal2", Box(diode_d.cx - via_pad, bar_y - via_pad, switch_d.cx + via_pad,
                                                bar_y + via_pad), "signal")
 
-    # node k on metal1 between the two sources
-    out_bar = record.wire("S_OUT", "metal1", Box(diode_s.x1, bar_y - WIRE // 2, switch_s.x0, bar_y + WIRE // 2),
+    # node k on metal1 across both sources, laid over each strip so that no joint is narrower than the wire
+    out_bar = record.wire("S_OUT", "metal1", Box(diode_s.x0, bar_y - WIRE // 2, switch_s.x1, bar_y + WIRE // 2),
                           "signal")
 
     # reset gate up to the shared metal2 line

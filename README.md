@@ -7,13 +7,14 @@ library holds matched layout primitives drawn from the kit's own devices, a slic
 Every view of a cell (SPICE netlist, GDS) is written from one placement record, so LVS proves that the drawn
 geometry realises the connections that the record states.
 
-The cells built so far are the SKY130 central cells ct_pump_pair (one Dickson pump stage per side, mirrored
-about the slice axis) and ct_mim_pair (mirrored columns of MIM units). doc/cells.rst describes them and their
-parameter ranges.
+The cells built so far are the central cells ct_pump_pair (one Dickson pump stage per side, mirrored about the
+slice axis), ct_mim_pair (mirrored columns of MIM units) and ct_pfet_pair (two mirrored PMOS in one n-well), each
+on SKY130 and on SG13G2 from the same cell code. doc/cells.rst describes them and their parameter ranges.
 
 ## Set-up
 
-Build the default views of every cell and variant (written under build/sky130/):
+Build the default views of every cell and variant on both kits (written under build/sky130/ and
+build/sg13g2/):
 
     make
 
@@ -27,10 +28,15 @@ write into the system's Python. One cell with other parameters:
 
     .venv/bin/coincidencetiler build --kit sky130 --cell ct_pump_pair --c 12f --diode-w 1u --diode-l 0.5u
 
+Any parameter of a cell can also be given as `--param NAME=VALUE`, a bare number in the unit of its range (um
+or fF) or a number with a prefix (1u, 12f):
+
+    .venv/bin/coincidencetiler build --kit sg13g2 --cell ct_pfet_pair --param w=2 --param l=130n
+
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, with the SKY130 kit under PDK_ROOT and the
-Magic, Netgen, KLayout and ngspice that it calls. `make signoff` runs `signoff run` on every configuration in
-signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+The project needs `signoff`, the sign-off command of this machine, with the SKY130 (sky130A) and SG13G2
+(ihp-sg13g2) kits under PDK_ROOT and the Magic, Netgen, KLayout and ngspice that it calls. `make signoff`
+runs `signoff run` on every configuration in signoff/ (sky130.toml and sg13g2.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which CI prints. The packages named by the design (klayout, numpy,
 pytest) are all served by the registry under those names.
