@@ -135,7 +135,9 @@ ct_pump_pair
 One Dickson pump stage for each side. The diode-connected NMOS runs from node k-1 to node k, the reset switch
 beside it shorts the stage while RST is high, and the pump capacitor runs from node k on its top plate to the
 clock phase on its bottom plate, so that the bottom plate's substrate capacitance loads the clock driver and
-not the pump node. Node k is taken up to the top plate by one via stack. Where the stack would come closer to
+not the pump node. Node k is a metal1 bar laid over both source strips, so that no joint between them is
+narrower than the bar when one device is much narrower than the other, and one via stack takes it up to the top
+plate. Where the stack would come closer to
 its mirror image than the spacing of one of its metals, or could not land inside the top plate, both devices
 move out from the axis (on SG13G2, TopMetal1 needs 1.64 um between the two stacks).
 
@@ -358,7 +360,8 @@ Variants
 Beside the default cells, each sign-off configuration lists variants that hold the generators at both ends of
 their ranges. On SKY130 it also lists the parameter sets of a random draw inside the ranges (seed 20261221)
 that failed DRC before the grid and met4 joins above were mended, and on SG13G2 one set of sizes and MIM sides
-that are odd multiples of the 5 nm grid. The Makefile builds each with ``coincidencetiler build --name``, and
+that are odd multiples of the 5 nm grid. Both list ct_pump_pair_uneven, a narrow diode beside a wide switch. The
+Makefile builds each with ``coincidencetiler build --name``, and
 ``signoff run`` runs DRC, LVS and extraction on every one. The sizes of each variant stand in the Makefile.
 
 .. list-table:: SKY130
@@ -380,6 +383,8 @@ that are odd multiples of the 5 nm grid. The Makefile builds each with ``coincid
      - ct_mim_pair with 32 units a side of 200 fF
    * - ct_pfet_pair_smallest, _largest, _odd
      - ct_pfet_pair at 0.42 um by 0.15 um, 10 um by 4 um, and 1.005 um by 0.155 um
+   * - ct_pump_pair_uneven
+     - ct_pump_pair with a diode of 0.42 um by 0.45 um beside a switch of 9.76 um by 2.925 um, and 51.13 fF
    * - ct_pump_pair_r2, _r3, _r4, _r7, _r12, _r15, _r16, _r19
      - ct_pump_pair with MIM sides that are odd multiples of 5 nm (3.72 fF to 19.65 fF) and device sizes
        from 0.325 um to 3.985 um, many of them odd multiples of 5 nm
@@ -406,3 +411,7 @@ that are odd multiples of the 5 nm grid. The Makefile builds each with ``coincid
      - ct_mim_pair with three units a side of 25.93 fF (4.105 um square)
    * - ct_pfet_pair_smallest, _largest, _odd
      - ct_pfet_pair at 0.3 um by 0.13 um, 10 um by 4 um, and 1.005 um by 0.135 um
+   * - ct_pump_pair_uneven
+     - ct_pump_pair with a diode of 0.3 um by 0.45 um beside a switch of 9.76 um by 2.925 um, and 51.13 fF, a
+       set of a random draw inside the ranges (seed 20261224) whose node k bar once met the switch's source
+       strip in a 0.14 um neck (M1.a)

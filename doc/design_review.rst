@@ -220,7 +220,9 @@ Findings
        minimum low time at ss_cold. Reset devices on nodes that rise above
        VDD are stacked for the stress row.
      - Not covered yet. The bench pump_reset shows the failing case on one
-       stage (see Reset of one pump stage below). The stage circuit is the
+       stage on both kits, from about 0.8 V at ss_cold on SKY130 and from
+       about 0.7 V at ss_cold on SG13G2 (see Reset of one pump stage below).
+       The stage circuit is the
        hand model's choice, and the row decision_short_reset, open in the
        pending list, will hold it on the whole extracted chain of the slice.
    * - R14

@@ -25,6 +25,14 @@ def merged(defaults, given):
     return {**defaults, **given}
 
 
+def checked(defaults, largest, given):
+    """The cell's parameters, the given ones over its defaults, each a positive number within its range."""
+    params = merged(defaults, given or {})
+    positive(params, defaults)
+    at_most(params, largest)
+    return params
+
+
 def plate_clearance(kit):
     """Distance from the axis to a bottom plate's inner edge, so that the plates across the axis keep their
     spacing, each MIM keeps its spacing to the other side's plate, and the top plate metals keep theirs at the

@@ -1,6 +1,6 @@
 from coincidencetiler.devices import mim
 from coincidencetiler.geometry import Box
-from coincidencetiler.primitives.common import at_most, merged, plate_clearance, positive
+from coincidencetiler.primitives.common import checked, plate_clearance
 from coincidencetiler.record import Record, Zone
 
 DEFAULTS = {"c_ff": 12.0, "units": 2}
@@ -10,9 +10,7 @@ REFERENCE = {"S_TOP": "R_TOP", "S_BOT": "R_BOT"}
 
 
 def build(kit, given=None):
-    params = merged(DEFAULTS, given or {})
-    positive(params, DEFAULTS)
-    at_most(params, LARGEST)
+    params = checked(DEFAULTS, LARGEST, given)
     if params["units"] != int(params["units"]):
         raise ValueError(f"parameter units must be a whole number, not {params['units']:g}")
     units = int(params["units"])

@@ -1,6 +1,6 @@
 from coincidencetiler.devices import generator
 from coincidencetiler.geometry import Box
-from coincidencetiler.primitives.common import at_most, merged, positive, shape
+from coincidencetiler.primitives.common import checked, shape
 from coincidencetiler.record import Record, Zone
 
 DEFAULTS = {"w": 1.0, "l": 0.5}
@@ -13,9 +13,7 @@ TAP_OVERLAP = 60
 
 
 def build(kit, given=None):
-    params = merged(DEFAULTS, given or {})
-    positive(params, DEFAULTS)
-    at_most(params, LARGEST)
+    params = checked(DEFAULTS, LARGEST, given)
     device = {"w": params["w"], "l": params["l"]}
     record = Record("ct_pfet_pair", kit, list(PORTS), params=params)
 

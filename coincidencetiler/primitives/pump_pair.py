@@ -1,6 +1,6 @@
 from coincidencetiler.devices import generator, mim
 from coincidencetiler.geometry import Box, snap, snap_up
-from coincidencetiler.primitives.common import at_most, merged, plate_clearance, positive, shape
+from coincidencetiler.primitives.common import checked, plate_clearance, shape
 from coincidencetiler.record import Record, Via, Zone
 
 DEFAULTS = {"diode_w": 1.0, "diode_l": 0.5, "switch_w": 1.0, "switch_l": 0.5, "c_ff": 12.0}
@@ -19,9 +19,7 @@ STACK_CLEARANCE = 300
 
 
 def build(kit, given=None):
-    params = merged(DEFAULTS, given or {})
-    positive(params, DEFAULTS)
-    at_most(params, LARGEST)
+    params = checked(DEFAULTS, LARGEST, given)
     diode = {"w": params["diode_w"], "l": params["diode_l"]}
     switch = {"w": params["switch_w"], "l": params["switch_l"]}
     side = kit.mim_side_um(params["c_ff"])
