@@ -413,8 +413,9 @@ Findings
      - high
      - On SKY130 neither plain diodes nor size alone close offset and decision
        time together. The hand model weighs the stage of the Dickson-pump
-       paper, read as a charge-transfer switch beside each diode in the manner
-       of Wu and Chang with separate reset devices, and a diode body that
+       paper, read as a charge-transfer switch beside each diode as in "MOS
+       charge pumps for low-voltage operation", with separate reset devices,
+       and a diode body that
        follows its source, against these figures. No slice is drawn at a point
        that the hand model shows cannot close. Where no point closes on a kit,
        the best one is drawn and its miss is listed with its figure.
