@@ -324,8 +324,8 @@ on both kits until the latch and the arbiter use it.
      - 1.0 um, 0.5 um
      - the transistor range of the kit
 
-The table gives the wiring capacitance of each node of the default cell from ``signoff extract`` (Magic,
-capacitance only). The cell has no substrate tie, so part of each figure lies on an untied node. The two halves
+The table gives the wiring capacitance of each node of the default cell from ``signoff extract
+signoff/KIT.toml ct_pfet_pair`` (Magic, capacitance only). The cell has no substrate tie, so part of each figure lies on an untied node. The two halves
 extract to equal values on both kits.
 
 .. list-table::
