@@ -45,9 +45,14 @@ def parser():
     build.add_argument("--switch-l", help="switch length")
     build.add_argument("--units", type=int, help="capacitor units a side (ct_mim_pair)")
     build.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
-                       help="any parameter of the cell, a bare number in the unit of its range or with a prefix (1u, 12f)")
+                       help="any parameter of the cell, a bare number in the unit of its range or with a prefix "
+                            "(1u, 12f)")
     build.add_argument("--name", help="name of the built cell, for a variant of the cell's own")
     build.add_argument("--out", type=Path, default=Path("build"))
+    model = commands.add_parser("model", help="print the hand model's operating point of a kit with every margin")
+    model.add_argument("--kit", required=True)
+    model.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                       help="another value of the operating point, in SI units (hold=1.5e-12, stages=7)")
     return top
 
 
@@ -121,9 +126,37 @@ def build(args):
     return folder / record.cell
 
 
+def operating_point(args):
+    from dataclasses import fields, replace
+    from coincidencetiler.model import point
+    if args.kit not in point.CHOICES:
+        raise BuildError(f"no operating point for kit {args.kit!r}; known: {', '.join(sorted(point.CHOICES))}")
+    choice = point.CHOICES[args.kit]
+    kinds = {f.name: f.type for f in fields(choice)}
+    changes = {}
+    known = sorted(n for n, kind in kinds.items() if kind in (float, int)) + ["body", "start"]
+    for text in args.param:
+        name, equals, value = text.partition("=")
+        name = name.strip()
+        if not equals or name not in known:
+            raise BuildError(f"--param {text!r} is not NAME=VALUE of the operating point; known: {', '.join(known)}")
+        if kinds[name] is str:
+            changes[name] = value.strip()
+            continue
+        try:
+            changes[name] = int(value) if kinds[name] is int else float(value)
+        except ValueError:
+            raise BuildError(f"--param {text!r}: {value!r} is not a number")
+    text, rows = point.table(args.kit, replace(choice, **changes))
+    print(text)
+    return 0 if all(row["meets"] for row in rows if row["gates"]) else 1
+
+
 def main(argv=None):
     try:
         args = parser().parse_args(argv)
+        if args.command == "model":
+            return operating_point(args)
         stem = build(args)
     except (BuildError, kits.KitError, ValueError) as problem:
         print(f"coincidencetiler: error: {problem}", file=sys.stderr)

@@ -363,6 +363,8 @@ that failed DRC before the grid and met4 joins above were mended, and on SG13G2 
 that are odd multiples of the 5 nm grid. Both list ct_pump_pair_uneven, a narrow diode beside a wide switch. The
 Makefile builds each with ``coincidencetiler build --name``, and
 ``signoff run`` runs DRC, LVS and extraction on every one. The sizes of each variant stand in the Makefile.
+Both kits also list ct_pump_pair_stage and ct_pump_pair_output, the stage and output cells that the benches of
+the hand model chain into two six-stage pumps (see the Hand model page).
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -385,6 +387,8 @@ Makefile builds each with ``coincidencetiler build --name``, and
      - ct_pfet_pair at 0.42 um by 0.15 um, 10 um by 4 um, and 1.005 um by 0.155 um
    * - ct_pump_pair_uneven
      - ct_pump_pair with a diode of 0.42 um by 0.45 um beside a switch of 9.76 um by 2.925 um, and 51.13 fF
+   * - ct_pump_pair_stage, ct_pump_pair_output
+     - ct_pump_pair with a diode of 2 um by 1 um and a switch of 1 um by 0.5 um, at 96 fF and 192 fF
    * - ct_pump_pair_r2, _r3, _r4, _r7, _r12, _r15, _r16, _r19
      - ct_pump_pair with MIM sides that are odd multiples of 5 nm (3.72 fF to 19.65 fF) and device sizes
        from 0.325 um to 3.985 um, many of them odd multiples of 5 nm
@@ -415,3 +419,5 @@ Makefile builds each with ``coincidencetiler build --name``, and
      - ct_pump_pair with a diode of 0.3 um by 0.45 um beside a switch of 9.76 um by 2.925 um, and 51.13 fF, a
        set of a random draw inside the ranges (seed 20261224) whose node k bar once met the switch's source
        strip in a 0.14 um neck (M1.a)
+   * - ct_pump_pair_stage, ct_pump_pair_output
+     - ct_pump_pair with a diode of 4 um by 2 um and a switch of 1 um by 0.5 um, at 48 fF and 96 fF

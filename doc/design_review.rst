@@ -19,9 +19,11 @@ the interdigitated MIM pair. ct_pfet_pair holds two mirrored PMOS in one
 n-well, which keeps the PMOS generator under DRC and LVS until the latch and
 the arbiter use it. DRC, LVS and extraction pass for every cell and variant in
 ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``,
-and the bench pump_reset has been run on both kits. No hand model, slice, latch,
-flip-flop, clock gate, arbiter, sampler, half-symmetry or row check, fault, or
-bench other than pump_reset exists yet, so most findings are not covered yet.
+and the bench pump_reset has been run on both kits. The hand model and its
+benches (diode_spread, node_cap, cap_spread and pump_ramp, on the schematic)
+choose an operating point per kit. No slice, latch, flip-flop, clock gate,
+arbiter, sampler, half-symmetry or row check, or fault exists yet, so most
+findings are not covered yet.
 
 Findings
 --------
@@ -68,10 +70,13 @@ Findings
        SKY130, with diodes in an isolated p-well. The diode sigma is measured
        with 40 seeds on each kit, and the offset budget is divided afresh from
        the result.
-     - Not covered yet. ct_pump_pair is drawn at the first-run size of
-       1 um by 0.5 um until the hand model sets it. The hand model with its
-       40-seed diode measurement will cover the choice, and the offset rows of
-       the offset bench on the extracted slice will hold the result.
+     - Partly covered. The hand model (Hand model page) measures the diode
+       spread with 40 seeds on both kits, 3.78 mV a pair at 2 um by 1 um on
+       SKY130 and 1.82 mV at 4 um by 2 um on SG13G2, and 40 seeds of two
+       whole pumps on the schematic give 4.94 mV and 2.67 mV at the lowest
+       level. Its best SKY130 point, diodes in an isolated p-well, still
+       leaves 5.05 mV for the pumps against the 4.5 mV target. The offset rows
+       of the extracted slice will hold the result.
    * - R3
      - A latch without a tail, with its inputs at RAMP and VDD and sized for
        offset, keeps one branch fully on (near 250 uA a device). Two latches
@@ -97,7 +102,11 @@ Findings
        ss_cold together. The gain floor is set by the timing share of the
        offset budget. The energy bench prints no figure when either of its
        conversions has not decided before CLK_SMP falls, so the row fails.
-     - Not covered yet. The hand model will cover the operating point, and the
+     - Partly covered. The hand model closes the decision time at the lowest
+       level at ss_cold against 65 ns on both kits (49.4 ns and 61.8 ns at the
+       chosen points, the step model within a clock step of ngspice there),
+       and puts a resistor and capacitor before the latch for the time gain.
+       No floor is left for the gain because the offset target is spent. The
        decision_time and energy rows of the conversion bench will hold it.
    * - R5
      - A three-step bisection leaves a 6 mV bin, which misreads DNL in about
@@ -167,9 +176,12 @@ Findings
        while it fails. The stage is designed to keep every oxide within the
        rating, for example with a switch gate that follows the lower node of
        its stage.
-     - Not covered yet. The reset switch of ct_pump_pair still has its gate on
-       RST. The hand model will choose the stage circuit, and the stress bench
-       on the extracted slice will hold it.
+     - Not covered yet. The hand model prints the stress at the fast corners.
+       A diode blocks 2.85 V on SKY130 and 1.59 V on SG13G2 at the chosen
+       points, and a switch whose gate sits at VSS sees 3.51 V and 2.07 V, so
+       the switch gates must follow their stage, and SKY130 needs a clock
+       that a diode can block. The stress bench on the extracted slice will
+       hold it.
    * - R10
      - The time gain depends on where the crossing falls inside a clock step
        and does not change steadily with VIN. Offset rows at both ends of the
@@ -189,8 +201,11 @@ Findings
      - The SG13G2 design target is 3.0 mV, for a probability of 0.98. The hand
        model prints the probability for each kit from the design sigma and
        LSB.
-     - Not covered yet. The hand model will print the probability, and the dnl
-       and inl rows of the linearity loop on SG13G2 will hold the result.
+     - Partly covered. The hand model prints the probability from a fixed-seed
+       draw (``chance_both_pass``, 100,000 draws, seed 1), which gives 0.889 at
+       3.5 mV and 0.659 at 4.0 mV for a 15.6 mV LSB, the finding's figures, 0.972
+       at the 3.22 mV of the chosen SG13G2 point and 0.944 at the 5.43 mV of
+       SKY130's. The dnl and inl rows of the linearity loop will hold it.
    * - R12
      - Each pump takes at least Cout times (VDD minus VIN) from its input,
        about 67 fC at the lowest level with 48 fF. Thirty-two slices on one
@@ -202,9 +217,11 @@ Findings
        draw from identical sources, so the droop is common and cancels at the
        threshold. The hand model sizes the hold capacitors from the drawn
        charge and the decision time, and their area is in the slice budget.
-     - Not covered yet. The sampler pair is one of the remaining primitives
-       and the hand model sizes it. The kickback bench will report the charge
-       that the slice takes from VIN and VREF while it tracks.
+     - Partly covered. The hand model sizes each slice's hold capacitors at
+       1 pF a side on both kits, with a droop up to the crossing of 84 mV on
+       SKY130 and 128 mV on SG13G2 at tt, common to both sides. The sampler
+       pair is not drawn, and the kickback bench will report the charge that
+       the slice takes from VIN and VREF while it tracks.
    * - R13
      - A start from the held voltage resets every stage through an NMOS switch
        whose gate is at VDD. The switch stops conducting once the held voltage
@@ -296,8 +313,9 @@ Findings
      - The hand model closes the decision time of the lowest level at ss_cold
        against 80 ns less the latch, flip-flop and arbiter delays and a stated
        margin, and prints it beside the specification's limit of 100 ns.
-     - Not covered yet. The decision time closed against 80 ns in the hand
-       model will cover it, and the decision_time, energy and
+     - Partly covered. The hand model closes the decision time against 80 ns
+       less 5 ns of logic and a 10 ns margin, and prints it beside the
+       specification's 100 ns. The decision_time, energy and
        decision_short_reset rows will hold it on the slice.
    * - R18
      - The bench pump_reset resets one 14 fF node toward an ideal source. With
@@ -345,9 +363,10 @@ Findings
        with capacitors that keep their load small, a charge-transfer switch
        that takes the diode drop out of the asymptote, and a diode body that
        follows its source. The offset rows of the slice hold the result.
-     - Not covered yet. ct_pump_pair has one plain diode stage per side at the
-       first-run size. The hand model and its stage choice will cover it, and
-       the offset rows on the extracted slice will hold the result.
+     - Partly covered. The hand model compares the start from VSS, which gives
+       10.1 mV and 5.09 mV for the pumps, with the start from the held voltage
+       that it chooses. The offset rows on the extracted slice will hold the
+       result.
    * - R21
      - With Cout equal to C the ramp climbs in whole clock steps, because for
        even N only one phase drives the output diode. A crossing that falls on
@@ -360,10 +379,12 @@ Findings
        steps, and the least time gain over the range holds the ramp_gain row.
        The threshold search starts from the ramp difference at the first trip,
        which stays valid on a clock edge, and settles on the decisions.
-     - Not covered yet. The ramp_gain row stands in both sign-off
-       configurations and is open in the pending list, but the ramp bench does
-       not exist. The hand model will choose Cout, and the ramp_gain row will
-       hold it.
+     - Not covered yet. The project's pump_ramp runs show it: the ramp moves
+       with each edge through the output diode's gate, and the least time gain
+       without a filter is 0.26 ps/mV on SKY130 and 0.09 ps/mV on SG13G2. The
+       hand model chooses a filter of 50 kohm and 40 fF before the latch,
+       which no ngspice run holds yet. The ramp bench of the slice and its
+       ramp_gain row will hold it.
    * - R22
      - Started from VSS on SG13G2 at tt, the pump nodes fell to -0.46 to -0.55
        V in the first period and refilled from VSS through the reset devices
@@ -396,8 +417,10 @@ Findings
        follows the source, and the stage design limits the node swing. The
        stress row holds each of them against the larger of the documented
        rating and the VDD of the corner (R19).
-     - Not covered yet. The hand model and its stage choice will cover it, and
-       the stress row on the extracted slice will hold it.
+     - Not covered yet. The pump nodes of the pump_ramp runs on the schematic
+       reach 3.4 V to 3.7 V on SG13G2 and 5.5 V to 6.0 V on SKY130 at ff_cold
+       over 200 ns, with 1.5 V and 2.9 V across a blocking diode. The stress row on the extracted slice will
+       hold it.
    * - R25
      - Started from the held input with an ideal reset, the ramp moved 0.6 to
        0.94 V per volt of input at its crossing, three times as much as from
@@ -419,9 +442,11 @@ Findings
        follows its source, against these figures. No slice is drawn at a point
        that the hand model shows cannot close. Where no point closes on a kit,
        the best one is drawn and its miss is listed with its figure.
-     - Not covered yet. The hand model and its stage choice will cover it, and
-       the offset and decision_time rows on the extracted slice will hold the
-       point that is drawn.
+     - Partly covered. The hand model chooses the start from the held voltage
+       on both kits, and on SKY130 diodes in an isolated p-well. Its gain from
+       the input at the crossing is 0.80 to 0.96 in pump_ramp. The offset and
+       decision_time rows on the extracted slice will hold the point that is
+       drawn.
    * - R26
      - Started from the held input with 24 fF capacitors and 1 um by 0.5 um
        devices, the SKY130 pump offset sigma was 12 to 16 mV with a simple
@@ -446,9 +471,10 @@ Findings
        every attempt on SKY130 with its best figure. A row that analysis and
        three recorded attempts show to be out of reach stays listed with that
        figure.
-     - Not covered yet. The hand model and its stage choice will cover it on
-       each kit, and the offset and stress rows on the extracted slice will
-       hold the result.
+     - Partly covered. The hand model records ten attempts on SKY130 and eight
+       on SG13G2 with their figures. Neither kit closes every budget, and the
+       charge-transfer switch was not modelled. The offset and stress rows on
+       the extracted slice will hold the result.
    * - R27
      - Holding one phase high during the reset kicked every node on that phase
        a whole clock step below its start at the first edge. On SKY130 (N = 6,

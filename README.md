@@ -33,10 +33,18 @@ or fF) or a number with a prefix (1u, 12f):
 
     .venv/bin/coincidencetiler build --kit sg13g2 --cell ct_pfet_pair --param w=2 --param l=130n
 
+The hand model prints the operating point of a kit, with the margin of every budget:
+
+    .venv/bin/coincidencetiler model --kit sky130
+
+doc/hand_model.rst describes it. Its device data in coincidencetiler/model/data/ come from the benches
+diode_spread, node_cap, cap_spread and pump_ramp, run by `.venv/bin/python benches/model_data.py KIT` through
+`signoff sim` (about ten minutes a kit).
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, with the SKY130 (sky130A) and SG13G2
 (ihp-sg13g2) kits under PDK_ROOT and the Magic, Netgen, KLayout and ngspice that it calls. `make signoff`
 runs `signoff run` on every configuration in signoff/ (sky130.toml and sg13g2.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which CI prints. The packages named by the design (klayout, numpy,
-pytest) are all served by the registry under those names.
+pytest, and matplotlib for the plots of doc/plot_ramps.py) are all served by the registry under those names.
