@@ -50,7 +50,7 @@ VARIANT_sky130_ct_mim_pair_r11 = --cell ct_mim_pair --units 5 --c 55.83f
 # a narrow diode beside a wide switch, a set of a random draw on sg13g2 (seed 20261224) that once failed M1.a
 VARIANTS_sg13g2 = ct_pump_pair_smallest ct_pump_pair_largest ct_pump_pair_odd ct_mim_pair_smallest \
   ct_mim_pair_largest ct_mim_pair_odd ct_pfet_pair_smallest ct_pfet_pair_largest ct_pfet_pair_odd ct_pump_pair_uneven \
-  ct_pump_pair_stage ct_pump_pair_output
+  ct_pump_pair_stage ct_pump_pair_output ct_pump_pair_output_small
 VARIANT_sg13g2_ct_pump_pair_smallest = --cell ct_pump_pair --diode-w 0.3u --diode-l 0.13u --switch-w 0.3u --switch-l 0.13u --c 2.15f
 VARIANT_sg13g2_ct_pump_pair_largest = --cell ct_pump_pair --diode-w 10u --diode-l 4u --switch-w 10u --switch-l 4u --c 200f
 VARIANT_sg13g2_ct_pump_pair_odd = --cell ct_pump_pair --diode-w 1.005u --diode-l 0.505u --switch-w 0.715u --switch-l 0.135u --c 16.02f
@@ -60,6 +60,7 @@ VARIANT_sg13g2_ct_mim_pair_odd = --cell ct_mim_pair --units 3 --c 25.93f
 VARIANT_sg13g2_ct_pump_pair_uneven = --cell ct_pump_pair --diode-w 0.3u --diode-l 0.45u --switch-w 9.76u --switch-l 2.925u --c 51.13f
 VARIANT_sg13g2_ct_pump_pair_stage = --cell ct_pump_pair --diode-w 4u --diode-l 2u --switch-w 1u --switch-l 0.5u --c 48f
 VARIANT_sg13g2_ct_pump_pair_output = --cell ct_pump_pair --diode-w 4u --diode-l 2u --switch-w 1u --switch-l 0.5u --c 96f
+VARIANT_sg13g2_ct_pump_pair_output_small = --cell ct_pump_pair --diode-w 4u --diode-l 2u --switch-w 1u --switch-l 0.5u --c 64f
 VARIANT_sg13g2_ct_pfet_pair_smallest = --cell ct_pfet_pair --param w=0.3 --param l=0.13
 VARIANT_sg13g2_ct_pfet_pair_largest = --cell ct_pfet_pair --param w=10 --param l=4
 VARIANT_sg13g2_ct_pfet_pair_odd = --cell ct_pfet_pair --param w=1.005 --param l=0.135

@@ -15,6 +15,9 @@ OFF_DROP = -0.5
 GAIN_STEP = 0.005
 RAMP_INPUTS = {"sky130": "0.3,0.5,0.7,0.9,1.1", "sg13g2": "0.1,0.2,0.3,0.4,0.5,0.6"}
 RAMP_CORNERS = ("tt", "ss_cold", "ff_cold")
+
+# the drawn pumps on both kits, and the chosen sg13g2 point with its filter
+BENCHES = {"sky130": [("pump_ramp", "")], "sg13g2": [("pump_ramp", ""), ("pump_point", "point_")]}
 LINE = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*?)( mismatch)?: (.*)$")
 
 
@@ -100,15 +103,18 @@ def main(kit):
             sys.exit(f"{command} did not print both shares")
         out += [f"# {command}", f"{state}_held = {shares[0.0]}", f"{state}_moved = {shares[1.0]}"]
 
-    for corner in RAMP_CORNERS:
-        out += ramps(kit, config, corner)
-    out += offsets(kit, config, [line for line in out if line.startswith(("vin = ", "t_cross_ns = "))][:2])
+    for bench, prefix in BENCHES[kit]:
+        start = len(out)
+        for corner in RAMP_CORNERS:
+            out += ramps(kit, config, corner, bench, prefix)
+        nominal = [line for line in out[start:] if line.startswith(("vin = ", "t_cross_ns = "))][:2]
+        out += offsets(config, nominal, bench, prefix)
     Path(f"coincidencetiler/model/data/{kit}.toml").write_text("\n".join(out) + "\n")
 
 
-def ramps(kit, config, corner):
-    lines, command = sim(config, "pump_ramp", "--corner", corner, "--at", f"vin={RAMP_INPUTS[kit]}")
-    out = ["", f"[ramp.{corner}]", f"# {command}"]
+def ramps(kit, config, corner, bench, prefix):
+    lines, command = sim(config, bench, "--corner", corner, "--at", f"vin={RAMP_INPUTS[kit]}")
+    out = ["", f"[{prefix}ramp.{corner}]", f"# {command}"]
     rows = {"vin": [], "t_cross_ns": [], "vs_fit": [], "v0_fit": [], "tau_fit_ns": [], "steepest_mv_ps": [],
             "e_clock_pj": [], "e_driver_pj": [], "e_input_pj": [], "node_peak": [],
             "blocking_peak": [], "analysis_s": []}
@@ -118,7 +124,7 @@ def ramps(kit, config, corner):
             sys.exit(f"unparsed line from {command}: {line}")
         at = dict(item.split("=") for item in match[3].split())
         values = figures(match[5])
-        folder = Path(f"build/signoff/{kit}.sim.pump_ramp/spec/pump_ramp/{corner}_vin_{at['vin']}")
+        folder = Path(f"build/signoff/{kit}.sim.{bench}/spec/{bench}/{corner}_vin_{at['vin']}")
         peaks = stress(folder / "ramp.txt")
         cost = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", (folder / "run.log").read_text())
         if not cost:
@@ -137,14 +143,14 @@ def ramps(kit, config, corner):
     return out
 
 
-def offsets(kit, config, nominal):
+def offsets(config, nominal, bench, prefix):
     """Pump offset of 40 seeds at both ends of the range: the ramps' difference when the signal ramp first
     crosses VDD, over the ramp's gain from its input just before that crossing."""
     vins = [float(v) for v in nominal[0].split("[")[1].rstrip("]").split(", ")]
     crossings = [float(v) for v in nominal[1].split("[")[1].rstrip("]").split(", ")]
-    out = ["", "[pump_offset]"]
+    out = ["", f"[{prefix}pump_offset]"]
     ends = {"low": (vins[0], crossings[0]), "high": (vins[-1], crossings[-1])}
-    lines, command = sim(config, "pump_ramp", "--corner", "tt", "--samples", str(SAMPLES),
+    lines, command = sim(config, bench, "--corner", "tt", "--samples", str(SAMPLES),
                          "--at", f"vin={ends['low'][0]},{ends['high'][0]}")
     out.append(f"# {command}")
     for end, (vin, crossing) in ends.items():
@@ -153,7 +159,7 @@ def offsets(kit, config, nominal):
         if not match:
             sys.exit(f"{command} printed no sigma of dv_mv at vin {vin}")
         probe = f"{max(crossing - 2.0, 0.5):.1f}n"
-        gains, gain_command = sim(config, "pump_ramp", "--corner", "tt", "--at", f"t_probe={probe}",
+        gains, gain_command = sim(config, bench, "--corner", "tt", "--at", f"t_probe={probe}",
                                   "--at", f"vin={vin},{vin + GAIN_STEP:g}")
         probes = [float(figures(LINE.match(l)[5])["v_probe"]) for l in gains]
         if len(probes) != 2:

@@ -364,7 +364,8 @@ that are odd multiples of the 5 nm grid. Both list ct_pump_pair_uneven, a narrow
 Makefile builds each with ``coincidencetiler build --name``, and
 ``signoff run`` runs DRC, LVS and extraction on every one. The sizes of each variant stand in the Makefile.
 Both kits also list ct_pump_pair_stage and ct_pump_pair_output, the stage and output cells that the benches of
-the hand model chain into two six-stage pumps (see the Hand model page).
+the hand model chain into two six-stage pumps, and SG13G2 lists ct_pump_pair_output_small, the output cell of its
+chosen point (see the Hand model page).
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -419,5 +420,5 @@ the hand model chain into two six-stage pumps (see the Hand model page).
      - ct_pump_pair with a diode of 0.3 um by 0.45 um beside a switch of 9.76 um by 2.925 um, and 51.13 fF, a
        set of a random draw inside the ranges (seed 20261224) whose node k bar once met the switch's source
        strip in a 0.14 um neck (M1.a)
-   * - ct_pump_pair_stage, ct_pump_pair_output
-     - ct_pump_pair with a diode of 4 um by 2 um and a switch of 1 um by 0.5 um, at 48 fF and 96 fF
+   * - ct_pump_pair_stage, ct_pump_pair_output, ct_pump_pair_output_small
+     - ct_pump_pair with a diode of 4 um by 2 um and a switch of 1 um by 0.5 um, at 48 fF, 96 fF and 64 fF

@@ -103,9 +103,10 @@ Findings
        offset budget. The energy bench prints no figure when either of its
        conversions has not decided before CLK_SMP falls, so the row fails.
      - Partly covered. The hand model closes the decision time at the lowest
-       level at ss_cold against 65 ns on both kits (49.4 ns and 61.8 ns at the
-       chosen points, the step model within a clock step of ngspice there),
-       and puts a resistor and capacitor before the latch for the time gain.
+       level at ss_cold against 65 ns in its step model on both kits (49.4 ns
+       and 61.8 ns at the chosen points). ngspice gives 65.4 ns at the chosen
+       SG13G2 point, 0.4 ns over. The model puts a resistor and capacitor
+       before the latch for the time gain.
        No floor is left for the gain because the offset target is spent. The
        decision_time and energy rows of the conversion bench will hold it.
    * - R5
@@ -382,9 +383,10 @@ Findings
      - Not covered yet. The project's pump_ramp runs show it: the ramp moves
        with each edge through the output diode's gate, and the least time gain
        without a filter is 0.26 ps/mV on SKY130 and 0.09 ps/mV on SG13G2. The
-       hand model chooses a filter of 50 kohm and 40 fF before the latch,
-       which no ngspice run holds yet. The ramp bench of the slice and its
-       ramp_gain row will hold it.
+       hand model chooses a filter of 50 kohm and 40 fF before the latch, and
+       with it the chosen SG13G2 point gives 15.9 ps/mV at its least in the
+       pump_point runs. The SKY130 filter has not been simulated. The ramp
+       bench of the slice and its ramp_gain row will hold it.
    * - R22
      - Started from VSS on SG13G2 at tt, the pump nodes fell to -0.46 to -0.55
        V in the first period and refilled from VSS through the reset devices

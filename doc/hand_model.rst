@@ -275,7 +275,9 @@ model leaves that gate coupling out, so it reads the unfiltered gain 7 to 12
 times higher on SKY130 and 22 to 55 times on SG13G2 (a third miss of the pending
 list), and both kits' operating points put a 50 kohm resistor and a
 40 fF capacitor between Cout and the latch input, whose time constant of 1.3 ns
-to 1.4 ns sets the slope inside a step. No filter has been simulated in ngspice.
+to 1.4 ns sets the slope inside a step. With that filter the chosen SG13G2 point
+gives 15.9 ps/mV at its least in ngspice (below), where the step model gives
+12.8 ps/mV. No SKY130 filter has been simulated.
 
 One transient of pump_ramp at tt (two six-stage pumps, 200 ns, 50 ps step)
 took 1.2 s to 1.6 s of ngspice analysis time on SKY130 and 3.1 s to 4.3 s on
@@ -360,7 +362,7 @@ phases low until the first edge, and the filter above.
      - SG13G2
    * - decision time, lowest level, ss_cold
      - 49.4 ns (65 ns), met
-     - 61.8 ns (65 ns), met
+     - 61.8 ns (65 ns), met; 65.4 ns in ngspice, 0.4 ns over
    * - pump offset sigma, worst level
      - 5.05 mV (4.5 mV), 0.55 mV over
      - 3.05 mV (3.0 mV), 0.05 mV over
@@ -398,15 +400,51 @@ the slice under its target (attempts 5 and 10) take 17 pJ to 20 pJ. Every diode
 blocks nearly two clock steps less its drop, 2.4 V to 3.0 V at the fast corners,
 and a switch whose gate sits at VSS sees the highest node, so the stage needs
 either clocks of reduced swing or switch gates that follow their stage. On
-SG13G2 seven stages close the decision time, the diode blocks within 1.65 V, and
-with a 1 mV latch the slice comes within 0.22 mV of its target. The switch gate,
+SG13G2 seven stages bring the decision time to within 0.4 ns of its budget, the
+diode blocks within 1.65 V, and with a 1 mV latch the slice comes within 0.22 mV
+of its target. The switch gate,
 the droop, the area and the energy stay over, and the SG13G2 energy of the model
 reads high (see the check above). Both kits'
 switches need a gate that follows the lower node of their stage while the pump
 runs and rises above the held voltage while it resets. That is the stage of the
 slice primitives. The time-gain floor is not met on either kit only because the
 offset target leaves nothing for the timing share. The SKY130 isolated p-well and
-the filter on both kits are not drawn, and neither has been simulated in ngspice.
+the filter are not drawn, and neither the isolated p-well nor the SKY130 filter
+has been simulated.
+
+The chosen SG13G2 point was run in ngspice as well. pump_point chains seven
+stage cells and the output cell ct_pump_pair_output_small (64 fF) on each side,
+with an rhigh resistor of about 50 kohm (0.5 um by 17 um) and a 40 fF cap_cmim
+at each latch input, ideal clocks and an ideal input, and its figures are read
+at the latch input. The device data hold it under the ``point_`` sections, and the
+table prints it in the rows marked ngspice.
+
+.. list-table:: Chosen SG13G2 point, step model (--param hold=1, a hold that does not droop) against ngspice
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - step model
+     - ngspice (pump_point)
+   * - crossing at tt, VIN 0.1 V to 0.6 V
+     - 40.0 ns to 17.3 ns
+     - 41.0 ns to 16.9 ns
+   * - crossing at ss_cold, VIN 0.1 V
+     - 61.6 ns
+     - 65.4 ns
+   * - pump offset sigma at 0.1 V and 0.6 V, tt
+     - 3.05 mV at the worst level
+     - 2.75 mV and 2.47 mV (40 seeds)
+   * - least time gain inside a clock step, least over the corners run
+     - 12.8 ps/mV (five corners)
+     - 15.9 ps/mV (tt, ss_cold and ff_cold)
+   * - clock energy of both pumps to the crossing, ff_cold, 0.1 V
+     - 4.93 pJ
+     - 3.39 pJ
+
+At ss_cold and the lowest level the model is 6 % early, and ngspice misses the
+65 ns budget by 0.4 ns, before the hold capacitor's droop and the latch's own
+delay are added. That row of the table fails on ngspice's figure.
 
 Attempts
 --------

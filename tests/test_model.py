@@ -305,6 +305,13 @@ def test_drawn_pump_is_told_apart():
     assert point.drawn_pump(replace(drawn, hold=2e-12))
     assert not point.drawn_pump(replace(drawn, stages=7))
     assert not point.drawn_pump(replace(drawn, body="source"))
+    measured = point.data("sg13g2")
+    chosen = point.CHOICES["sg13g2"]
+    assert point.simulation(drawn, measured)[0] == ""
+    assert point.simulation(chosen, measured)[0] == "point_"
+    assert point.simulation(replace(chosen, hold=2e-12), measured)[0] == "point_"
+    assert point.simulation(replace(chosen, filter_r=60e3), measured)[0] is None
+    assert point.simulation(point.CHOICES["sky130"], point.data("sky130"))[0] is None
 
 
 def pending_misses():

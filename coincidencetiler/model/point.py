@@ -22,6 +22,7 @@ MIM_CORNERS = {"sky130": {"low": (1.78, 0.055, 0.0), "typical": (2.0, 0.15, 0.0)
 RATING = {"sky130": 1.95, "sg13g2": 1.65}
 
 NGSPICE = "pump_ramp on the schematic of the drawn stage and output cells, from an ideal input, no filter"
+POINT_NGSPICE = "pump_point on the schematic of the chosen point with its filter, from an ideal input"
 
 F_VTC = 200e6
 HIGH_TIME = 80e-9
@@ -158,21 +159,34 @@ def parasitic(choice, measured):
     return found["on"][0] + 2 * found["off"][1], found["on"][0]
 
 
+PUMP_FIELDS = ("stages", "c", "cout", "diode_w", "diode_l", "switch_w", "switch_l", "body", "series", "start")
+
+
 def drawn_pump(choice):
     """Whether the pump of a choice is the one that pump_ramp simulates."""
     drawn = DRAWN[choice.kit]
-    fields = ("stages", "c", "cout", "diode_w", "diode_l", "switch_w", "switch_l", "body", "series", "start")
-    return all(getattr(choice, name) == getattr(drawn, name) for name in fields)
+    return all(getattr(choice, name) == getattr(drawn, name) for name in PUMP_FIELDS)
 
 
-def spice_gains(measured, corner):
+def simulation(choice, measured):
+    """The device data's prefix of the ngspice runs of this choice's pump, and words for them, or None."""
+    if drawn_pump(choice):
+        return "", NGSPICE
+    chosen = CHOICES[choice.kit]
+    fields = PUMP_FIELDS + ("filter_r", "filter_c")
+    if "point_pump_offset" in measured and all(getattr(choice, name) == getattr(chosen, name) for name in fields):
+        return "point_", POINT_NGSPICE
+    return None, NGSPICE
+
+
+def spice_gains(measured, corner, prefix=""):
     """Least time gain of the drawn pump without a filter in ngspice, in ps/mV, at each input of pump_ramp.
 
     It is the ramp's gain from its input, measured at both ends of the range and interpolated between them,
     over the steepest rise of the ramp in the clock step where it crosses VDD.
     """
-    spice = section(measured, "pump_offset")
-    ramps = section(measured, "ramp", corner)
+    spice = section(measured, prefix + "pump_offset")
+    ramps = section(measured, prefix + "ramp", corner)
     gains = []
     for vin, slope in zip(ramps["vin"], ramps["steepest_mv_ps"]):
         share = (vin - spice["low_vin"]) / (spice["high_vin"] - spice["low_vin"])
@@ -317,8 +331,10 @@ def study(kit, choice=None):
         rows.append({"figure": name, "value": value, "limit": limit, "unit": unit, "sense": sense,
                      "margin": margin, "meets": margin >= 0, "where": where, "gates": gates})
 
-    # ngspice ran the drawn pump only, so its rows judge no other
-    simulated = drawn_pump(choice)
+    # ngspice ran the drawn pumps and, on sg13g2, the chosen point, and its rows judge no other
+    prefix, described = simulation(choice, measured)
+    simulated = prefix is not None
+    prefix = prefix or ""
 
     by_corner = {}
     for corner in CORNERS:
@@ -330,9 +346,9 @@ def study(kit, choice=None):
     budget = HIGH_TIME * 1e9 - choice.logic_delay_ns - choice.margin_ns
     row("decision time, lowest level, ss_cold", runs[0].crossing * 1e9, budget, "ns", "max",
         f"vin {runs[0].vin:.3f} V; 80 ns less {choice.logic_delay_ns} ns of logic and a {choice.margin_ns} ns margin")
-    ramps = section(measured, "ramp", "ss_cold")
+    ramps = section(measured, prefix + "ramp", "ss_cold")
     row("decision time, lowest level, ss_cold, ngspice", ramps["t_cross_ns"][0], budget, "ns", "max",
-        f"vin {ramps['vin'][0]} V; {NGSPICE}", simulated)
+        f"vin {ramps['vin'][0]} V; {described}", simulated)
     every = [(corner, c) for corner, (_, cs) in by_corner.items() for c in cs]
     corner, slowest = extreme(every, lambda item: item[1].crossing)
     row("decision time, slowest over corners", slowest.crossing * 1e9, 100.0, "ns", "max",
@@ -344,11 +360,11 @@ def study(kit, choice=None):
     pumps = extreme(sigmas, lambda s: s)
     row("pump offset sigma, worst level, tt", pumps * 1e3, choice.target_mv, "mV", "max",
         "diode pairs of the 40-seed diode_spread run and capacitor pairs of cap_spread, referred for the start")
-    spice = section(measured, "pump_offset")
+    spice = section(measured, prefix + "pump_offset")
     worst_spice = extreme([spice["low_sigma_mv"], spice["high_sigma_mv"]], lambda s: s)
     row("pump offset sigma, worse end, tt, ngspice", worst_spice, choice.target_mv, "mV", "max",
         f"40 seeds at vin {spice['low_vin']} V ({spice['low_sigma_mv']:.2f} mV) and {spice['high_vin']} V "
-        f"({spice['high_sigma_mv']:.2f} mV); {NGSPICE}", simulated)
+        f"({spice['high_sigma_mv']:.2f} mV); {described}", simulated)
 
     # split: the larger pump figure where ngspice ran this pump, the latch's target, and what is left for timing
     larger = max(pumps, worst_spice * 1e-3) if simulated else pumps
@@ -364,11 +380,11 @@ def study(kit, choice=None):
     row("least time gain inside a clock step", abs(least.least_gain) * 1e9, floor, "ps/mV", "min",
         f"{corner}, vin {least.vin:.3f} V; floor {choice.timing_sigma_ps} ps of skew and arbiter over the "
         f"timing share")
-    unfiltered = [(name, vin, gain) for name in ("tt", "ss_cold", "ff_cold")
-                  for vin, gain in spice_gains(measured, name)]
-    corner_name, vin, spice_least = extreme(unfiltered, lambda item: item[2], largest=False)
-    row("least time gain, pump without filter, ngspice", spice_least, floor, "ps/mV", "min",
-        f"{corner_name}, vin {vin} V; input gain over the steepest rise in the crossing step; {NGSPICE}", simulated)
+    gains = [(name, vin, gain) for name in ("tt", "ss_cold", "ff_cold")
+             for vin, gain in spice_gains(measured, name, prefix)]
+    corner_name, vin, spice_least = extreme(gains, lambda item: item[2], largest=False)
+    row("least time gain inside a clock step, ngspice", spice_least, floor, "ps/mV", "min",
+        f"{corner_name}, vin {vin} V; input gain over the steepest rise in the crossing step; {described}", simulated)
     timing = choice.timing_sigma_ps * 1e-12 / abs(least.least_gain)
     design_sigma = math.sqrt(larger ** 2 + latch ** 2 + timing ** 2)
     row("offset sigma of the slice, worst level", design_sigma * 1e3, choice.target_mv, "mV", "max",

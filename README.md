@@ -39,7 +39,7 @@ The hand model prints the operating point of a kit, with the margin of every bud
 
 doc/hand_model.rst describes it. Its device data in coincidencetiler/model/data/ come from the benches
 diode_spread, node_cap, cap_spread and pump_ramp, run by `.venv/bin/python benches/model_data.py KIT` through
-`signoff sim` (about ten minutes a kit).
+`signoff sim`.
 
 ## Tools
 
