@@ -227,9 +227,9 @@ def run(pump, vin, t_stop, v_start=None, hold=None, until_crossing=False, subste
     while t < t_stop:
         # the phase of node 1 rises alone at the first edge; after it one phase rises as the other falls
         up = edge % 2
-        before = list(phases)
+        previous = list(phases)
         phases[up], phases[1 - up] = pump.vdd, 0.0
-        clock = np.array([phases[phase_of[k]] - before[phase_of[k]] for k in range(pump.stages)] + [0.0])
+        clock = np.array([phases[phase_of[k]] - previous[phase_of[k]] for k in range(pump.stages)] + [0.0])
         moved(inverse * pump.c * clock, clock)
         nodes[:pump.stages] = np.maximum(nodes[:pump.stages], -pump.clamp)
 
