@@ -280,9 +280,10 @@ gives 15.9 ps/mV at its least in ngspice (below), where the step model gives
 12.8 ps/mV. No SKY130 filter has been simulated.
 
 One transient of pump_ramp at tt (two six-stage pumps, 200 ns, 50 ps step)
-took 1.2 s to 1.6 s of ngspice analysis time on SKY130 and 3.1 s to 4.3 s on
-SG13G2, from the ``Total analysis time`` of each run log in the device data,
-with two runs sharing two cores.
+took 1.2 s to 1.6 s of ngspice analysis time on SKY130 and 2.2 s to 3.4 s on
+SG13G2, and one of pump_point (seven stages and the filter) 3.1 s to 4.3 s, from
+the ``Total analysis time`` of each run log as the device data record it, with
+other runs on the same two cores.
 
 Budgets
 -------
