@@ -1,4 +1,4 @@
-"""Runs the diode_spread bench through signoff sim and writes the hand model's device data for one kit."""
+"""Runs the hand model's benches through signoff sim and writes its device data for one kit."""
 import re
 import subprocess
 import sys

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from coincidencetiler import kits
 from coincidencetiler.cli import main
 from coincidencetiler.model import errors, point
 from coincidencetiler.model.errors import ModelError
@@ -393,3 +394,36 @@ def test_pump_offset_against_ngspice(kit):
         ours = point.pump_sigma(drawn, measured, model, point.first_order(model, vin)) * 1e3
         pairs.append((vin, ours, spice[f"{end}_sigma_mv"]))
     held_or_listed(f"{kit}_pump_offset", ratio_misses(pairs, 0.8, 1.25))
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_corners_are_the_specification_s(kit):
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / f"{kit}.limits.toml").read_text())
+    names = {"low": "low", "high": "high", "bcs": "low", "wcs": "high"}
+    corners = {c["name"]: c for c in limits["corner"]}
+    assert set(corners) == set(point.CORNERS)
+    for name, corner in corners.items():
+        assert point.CORNER_VDD[kit][name] == corner["vdd"]
+        assert point.CORNER_CAP[name] == names.get(corner.get("cap"), "typical")
+
+
+def test_mim_corners_read_back_from_the_kits():
+    import re
+    root = Path(os.environ["PDK_ROOT"])
+    folder = root / "sky130A" / "libs.tech" / "combined" / "continuous"
+    for name, corner in (("low", "low"), ("nom", "typical"), ("high", "high")):
+        text = (folder / f"parameters_cap_{name}.spice").read_text()
+        ca = re.search(r"sw_cap_mim_ca = \{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}", text)
+        dw = re.search(r"sw_cap_mim_dw = \{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}", text)
+        area, edge, _ = point.MIM_CORNERS["sky130"][corner]
+        assert area == pytest.approx((float(ca[1]) + float(ca[2])) * 1e15, abs=1e-9)
+        assert edge == pytest.approx((float(dw[1]) + float(dw[2])) * 1e6, abs=1e-9)
+    text = (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib").read_text()
+    for name, corner in (("cap_bcs", "low"), ("cap_typ", "typical"), ("cap_wcs", "high")):
+        block = re.search(rf"\.LIB {name}\n(.*?)\.ENDL", text, re.S)[1]
+        carea = re.search(r"cap_carea\s*=\s*(?:([0-9.]+)\*)?([0-9.eE+-]+)", block)
+        cpara = re.search(r"cap_cpara\s*=\s*([0-9.]+)", block)
+        area, _, perimeter = point.MIM_CORNERS["sg13g2"][corner]
+        assert area == pytest.approx(float(carea[1] or 1) * float(carea[2]) * 1e15)
+        assert perimeter == pytest.approx(kits.load("sg13g2").mim_perimeter_ff_um * float(cpara[1]))

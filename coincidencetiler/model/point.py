@@ -132,7 +132,6 @@ def diode(table, w, l, body="vss", series=1):
 def mim(kit, c, corner):
     """A capacitor drawn for c at the typical corner, valued at the passives of a corner."""
     area, dw, perimeter = MIM_CORNERS[kit][CORNER_CAP[corner]]
-    typical_area, typical_dw, typical_perimeter = MIM_CORNERS[kit]["typical"]
     side = kits.load(kit).mim_side_um(c * 1e15)
     return 1e-15 * (area * (side + dw) ** 2 + 4 * perimeter * side)
 
