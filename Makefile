@@ -67,7 +67,7 @@ VARIANT_sg13g2_ct_pfet_pair_odd = --cell ct_pfet_pair --param w=1.005 --param l=
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test signoff clean
+.PHONY: all views test check-mim signoff clean
 
 all: $(VENV)/built
 	@set -e; $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(PYTHON) -m coincidencetiler build --kit $(kit) --cell $(cell);))
@@ -76,8 +76,15 @@ all: $(VENV)/built
 views: all
 	@for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/*.spice views/$$kit/; done
 
-test: $(VENV)/tested
+# the tests measure the built cells too, so they build them first
+test: $(VENV)/tested all
 	$(PYTHON) -m pytest -q
+
+# the project's own check of Via4 to MIM spacing and of the Vmim cuts on every SG13G2 cell, which no deck of
+# sign-off's SG13G2 DRC checks
+check-mim: KITS = sg13g2
+check-mim: all
+	$(PYTHON) -m coincidencetiler.checks.mim signoff/sg13g2.toml
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

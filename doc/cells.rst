@@ -40,7 +40,9 @@ spacing on SKY130) is listed as absent with the reason, and a generator that ask
 reason. A third kit is therefore kit data only, as long as its layer stack is like one of the two. The tests
 read every value back from the kit's own files: the KLayout deck and Magic's tech file on SKY130, and on SG13G2
 the rule decks, the rule values file sg13g2_tech_default.json that the main deck reads, and Magic's DRC tech
-file for the one rule (MIM.i) that only Magic checks.
+file for the one rule (MIM.i) that only Magic checks. Where one of the kit's tools reads a layout more strictly
+than the rule states, the kit data also hold that margin with its source, and the generators draw the rule
+and its margin; the one such margin so far is Magic's reading of Via4 on SG13G2 (MIM.i on SG13G2, below).
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +78,9 @@ an implant over each diffusion (nsdm or psdm) and over poly contacts (npc), whil
 pSD alone. The MIM of SKY130 lies between met3 and met4 and takes via3 on its top plate, while cap_cmim lies
 between Metal5 and TopMetal1 and takes Vmim on its top plate, as the kit's own cmim device does. No rule of
 the SG13G2 decks checks Vmim, so its cuts keep the TopVia1 rules (TV1.a, TV1.b and TV1.d) with MIM.d around
-them. Every coordinate that a generator derives from a parameter is snapped to the 5 nm manufacturing grid of
-both kits before it is drawn. The GDS writer stops the build with one error line, and writes nothing, when any
+them. The project's own MIM cut check (MIM.i on SG13G2, below) measures them on every built SG13G2 cell.
+Every coordinate that a generator derives from a parameter is snapped to the 5 nm manufacturing grid of both
+kits before it is drawn. The GDS writer stops the build with one error line, and writes nothing, when any
 shape or pin has a vertex off the grid.
 
 Devices
@@ -128,6 +131,36 @@ side is the one that gives the requested capacitance at the typical corner from 
      - 2.150 fF to 200 fF
 
 Every size must be on the 5 nm grid. A size outside its range stops the build with one error line.
+
+MIM.i on SG13G2
+~~~~~~~~~~~~~~~
+
+On SG13G2 that spacing has two readings. MIM.i in Magic's DRC tech file asks 0.81 um from a Via4 cut to the
+MIM, but Magic's GDS input (the "layer via4 VIA4" block of its cifin tech file) grows each Via4 cut by 5 nm
+before it measures, so a cut drawn 0.81 um off reads 0.805 um off and fails. The kit data hold that 5 nm as a
+reading margin, and the cells draw every Via4 cut at least 0.815 um from the MIM, already on the 5 nm grid: the
+bottom plate's tab is 0.62 um wide, and its via column stands 0.6 um (MIM.c) plus 0.215 um from the MIM. No
+KLayout deck of the kit checks MIM.i, so the sign-off DRC of SG13G2 does not see it. Nor does it check the size,
+spacing or enclosure of the Vmim cuts, which sg13g2_maximal.drc reads only for MIM.h (each MIM covers a
+TopVia1 or Vmim cut).
+
+The project's own check, ``make check-mim`` (``python -m coincidencetiler.checks.mim signoff/sg13g2.toml``),
+stands in for both. On every cell of the configuration it reads the built GDS and measures the least Euclidean
+spacing from a Via4 cut to a MIM against 0.815 um, each Vmim cut against the 0.42 um square of TV1.a, the least
+spacing of two Vmim cuts against TV1.b (0.42 um), and their least enclosure by the MIM against MIM.d (0.36 um)
+and by TopMetal1 against TV1.d (0.42 um). A missing or unreadable GDS, or one whose top cell is not the cell,
+stops it with an error. On the cells as built on 2026-12-22 every one of the 16 SG13G2 cells passes; the 12 that
+hold a MIM keep 0.815 um from Via4 to MIM, the smallest keep MIM.d's 0.36 um exactly, and the least TopMetal1
+enclosure is 0.46 um (ct_pump_pair_output).
+
+Magic's SG13G2 rules in their default style, drc(fast), as the kit's magicrc loads them (``drc check`` and
+``drc catchup`` on each cell read from its GDS), flag nothing on any of the 16 SG13G2 cells as built on
+2026-12-22 with the 0.62 um tab. On the cells with the 0.61 um tab before it they flagged MIM.i on each of the
+12 that hold a MIM (6 on ct_mim_pair, 96 on ct_mim_pair_largest, 3 on ct_pump_pair). In their drc(full) style
+they flag "MiM cap spacing to unrelated metal6" (MIM.e) four times on each MIM, and as often on the kit's own
+cmim device placed alone (2.775 um square, from its PCell). The sign-off DRC's MIM.e, TopMetal1 spacing to a
+MIM in sg13g2_maximal.drc, passes every cell, and that deck run alone on the kit's cmim reports no error of
+any rule. That find stands in signoff/pending as a fault of the kit's Magic rules.
 
 ct_pump_pair
 ------------
@@ -229,13 +262,13 @@ node k by about 0.18 fF / (12 fF + 2 fF), 1.3 % of that step. No simulation of t
      - 0.966 fF
      - 0.549 fF to VSS
    * - node k (S_OUT, R_OUT)
-     - 1.947 fF
-     - 1.947 fF
-     - 0.837 fF to VSS, 0.425 fF to the other half's node k, 0.405 fF to the clock phase
+     - 1.948 fF
+     - 1.948 fF
+     - 0.836 fF to VSS, 0.425 fF to the other half's node k, 0.405 fF to the clock phase
    * - clock phase (S_PHI, R_PHI)
-     - 1.389 fF
-     - 1.389 fF
-     - 0.710 fF to VSS
+     - 1.390 fF
+     - 1.390 fF
+     - 0.711 fF to VSS
 
 On SG13G2 the two halves also extract to equal values. The two nodes k couple across the axis by 0.425 fF,
 more than twice the SKY130 figure, almost all of it between the two TopMetal1 top plates, which face each other
@@ -243,9 +276,9 @@ more than twice the SKY130 figure, almost all of it between the two TopMetal1 to
 2 fF), 3 % of that step. The nodes k-1 couple by 0.065 fF and the clock phases by 0.230 fF. No simulation of
 this has been run.
 
-One figure was compared with a hand calculation. The Metal5 bottom plate of S_PHI is 4.585 um by 3.975 um
-(18.23 um2, 17.12 um of perimeter). Magic's nominal coefficients for Metal5 to substrate in the kit's
-extraction rules (7.136 aF/um2 and 27.527 aF/um) give 0.601 fF, against the 0.710 fF extracted from S_PHI to
+One figure was compared with a hand calculation. The Metal5 bottom plate of S_PHI is 4.595 um by 3.975 um
+(18.27 um2, 17.14 um of perimeter). Magic's nominal coefficients for Metal5 to substrate in the kit's
+extraction rules (7.136 aF/um2 and 27.527 aF/um) give 0.602 fF, against the 0.711 fF extracted from S_PHI to
 VSS. The difference is the Metal4 strip under the plate's tab, less the fringe that the mirror plate takes
 across the axis.
 
@@ -292,8 +325,8 @@ The cell has no substrate tie, so ``signoff extract signoff/KIT.toml ct_mim_pair
 substrate capacitance on an untied node. On SKY130 that is 0.380 fF from each top plate and 1.127 fF from each
 bottom plate for the default cell. The same extraction gives 1.329 fF of wiring from the top to the bottom
 plates of each side, in parallel with its two units, and the plates couple across the axis by 0.249 fF (top)
-and 0.325 fF (bottom). On SG13G2 the default cell leaves 0.465 fF from each top plate and 1.224 fF from each
-bottom plate on the untied node, 0.666 fF of wiring from top to bottom plate on each side, and 0.480 fF (top)
+and 0.325 fF (bottom). On SG13G2 the default cell leaves 0.465 fF from each top plate and 1.225 fF from each
+bottom plate on the untied node, 0.667 fF of wiring from top to bottom plate on each side, and 0.480 fF (top)
 and 0.468 fF (bottom) across the axis, where the bottom plates stand 0.94 um apart and the top plates 2.02 um.
 
 ct_pfet_pair

@@ -223,3 +223,44 @@ def test_device_models_exist_in_the_kit(sky130):
     caps = kit_file("sky130A/libs.tech/combined/continuous/models_capacitors.spice")
     for kind, text in (("nfet", fets), ("pfet", fets), ("mim", caps)):
         assert re.search(r"\.subckt\s+" + sky130.device(kind) + r"\s", text)
+
+
+def cifin_growth(text, layer, sources):
+    """Net growth in um of one layer of Magic's GDS input: its grow steps less its shrink steps."""
+    block = re.search(r"^ *layer " + re.escape(layer) + r" " + re.escape(sources) + r" *\n(.*?)(?:\n\s*\n|\Z)",
+                      text, re.M | re.S)
+    assert block, f"no GDS input block for layer {layer} {sources}"
+    steps = re.findall(r"^\s*(grow|shrink)\s+(\d+)\s*$", block[1], re.M)
+    assert steps, f"the GDS input block of layer {layer} grows and shrinks nothing"
+    return sum(int(n) * (1 if step == "grow" else -1) for step, n in steps) / 1000
+
+
+def test_cifin_reader_nets_the_steps():
+    text = (" layer via4 VIA4\n and-not EDGESEAL\n grow 5\n grow 105 \n shrink 105\n shrink 95\n grow 95\n\n"
+            " layer m5 M5\n grow 7\n")
+    assert cifin_growth(text, "via4", "VIA4") == pytest.approx(0.005)
+    assert cifin_growth(text, "m5", "M5") == pytest.approx(0.007)
+    with pytest.raises(AssertionError, match="no GDS input block"):
+        cifin_growth(text, "via3", "VIA3")
+    with pytest.raises(AssertionError, match="grows and shrinks nothing"):
+        cifin_growth(" layer via3 VIA3\n and-not EDGESEAL\n\n", "via3", "VIA3")
+
+
+def test_sg13g2_via4_margin_is_magics_reading():
+    # MIM.i is checked by Magic alone, on Via4 as its GDS input grows it; the kit data must carry that growth
+    kit = kits.load("sg13g2")
+    margin = kit.read_margins["mim.down_via_space"]
+    growth = cifin_growth(kit_file(margin.source), "via4", "VIA4")
+    assert growth > 0 and margin.value == pytest.approx(growth)
+    assert kit.rules["mim.down_via_space"].source.endswith("-drc.tech")
+    assert kit.drawn_nm("mim.down_via_space") == 815
+
+
+def test_drawn_spacing_rounds_the_margin_up_to_the_grid():
+    from dataclasses import replace
+    kit = kits.load("sg13g2")
+    odd = replace(kit, read_margins={"mim.down_via_space": kits.Rule("grow", 0.003, "", "a margin of 3 nm")})
+    assert odd.drawn_nm("mim.down_via_space") == 815
+    assert replace(kit, read_margins={}).drawn_nm("mim.down_via_space") == 810
+    sky130 = kits.load("sky130")
+    assert sky130.drawn_nm("mim.down_via_space") == sky130.nm("mim.down_via_space")

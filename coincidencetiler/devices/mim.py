@@ -20,10 +20,11 @@ def down_cut(kit):
 
 
 def tab_width(kit):
-    """Width of the bottom plate's tab, wide enough for its via and to keep that via's spacing to the MIM."""
+    """Width of the bottom plate's tab, wide enough for its via and to keep that via's spacing to the MIM as the
+    strictest of the kit's tools reads it."""
     cut = down_cut(kit)
     size = kit.nm(f"{cut}.size")
-    keep = 2 * (kit.nm("mim.down_via_space") - kit.nm("mim.bottom_enclosure")) + size
+    keep = 2 * (kit.drawn_nm("mim.down_via_space") - kit.nm("mim.bottom_enclosure")) + size
     return max(size + 2 * kit.nm(f"{cut}.above_end"), snap_up(keep, 2 * kit.grid))
 
 

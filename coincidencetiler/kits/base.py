@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from coincidencetiler.geometry import snap_up
 
@@ -97,6 +97,9 @@ class Kit:
     fet_source: str
     size_unit: str = ""
     dbu: float = 0.001
+    # by role, how much more one of the kit's own tools asks than the rule states, because of the way it reads
+    # the layout (Magic grows some cuts as it reads a GDS); drawn_nm adds it
+    read_margins: dict = field(default_factory=dict)
 
     def roles(self):
         """Every role that this kit must map: the common ones and those of its own metals and vias."""
@@ -139,6 +142,11 @@ class Kit:
     def nm(self, role):
         """A rule in database units, rounded up to the manufacturing grid."""
         value = self.rule(role) / self.dbu
+        return int(math.ceil(round(value, 6) / self.grid) * self.grid)
+
+    def drawn_nm(self, role):
+        """The spacing drawn for a rule in database units: the rule and its reading margin, rounded up to the grid."""
+        value = (self.rule(role) + (self.read_margins[role].value if role in self.read_margins else 0.0)) / self.dbu
         return int(math.ceil(round(value, 6) / self.grid) * self.grid)
 
     def nm_if(self, role):

@@ -15,6 +15,7 @@ TOPMETAL1 = DECKS + "beol/5_22_topmetal1.drc"
 MIM = DECKS + "beol/6_11_mim.drc"
 MAXIMAL = DECKS + "sg13g2_maximal.drc"
 MAGIC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-drc.tech"
+MAGIC_GDS_IN = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-cifin.tech"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/"
 
 # layer numbers from rule_decks/layers_def.drc; text on datatype 25, which the deck and Magic read
@@ -139,7 +140,7 @@ RULES = {
     "mim.contact_enclosure": Rule("MIM.d", 0.36, MIM, "MIM enclosure of TopVia1"),
     "mim.top_space": Rule("MIM.e", 0.6, MAXIMAL, "TopMetal1 space to MIM"),
     "mim.bottom_space": Rule("M5.f", 0.6, METALN, "Metal5 space beside a line wider than 10 um"),
-    "mim.down_via_space": Rule("MIM.i", 0.81, MAGIC, "Via4 spacing to a MIM"),
+    "mim.down_via_space": Rule("MIM.i", 0.81, MAGIC, "Via4 spacing to a MIM; no KLayout deck of the kit checks it"),
     # the decks check no rule on Vmim, so its cuts take the TopVia1 rules, as the kit's own cmim does
     "mim_contact.size": Rule("TV1.a", 0.42, TOPVIA1, "TopVia1 width, also drawn for Vmim"),
     "mim_contact.space": Rule("TV1.b", 0.42, TOPVIA1, "TopVia1 space, also kept between Vmim cuts"),
@@ -158,6 +159,12 @@ ABSENT = {
     "metal6.area": "TopMetal1 has no area rule",
     "contact.poly_pdiff_space": "Cnt.e holds for a poly contact beside either diffusion",
     "mim.unrelated_space": "no rule from a MIM to unrelated Metal5 beside MIM.c and the Metal5 spacing",
+}
+
+# Magic's GDS input grows each Via4 cut by 5 nm (its "layer via4 VIA4" block) before its rules measure MIM.i,
+# so a cut drawn 0.81 um off reads 0.805 um off; the cells keep 0.815 um so that both readings pass
+READ_MARGINS = {
+    "mim.down_via_space": Rule("grow", 0.005, MAGIC_GDS_IN, "growth of each Via4 cut as Magic reads a GDS"),
 }
 
 KIT = Kit(
@@ -181,4 +188,5 @@ KIT = Kit(
     fet_l_min_um=0.13,
     fet_source=f"{MODELS}sg13g2_moslv_mod.lib",
     size_unit="u",
+    read_margins=READ_MARGINS,
 )

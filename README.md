@@ -18,7 +18,7 @@ build/sg13g2/):
 
     make
 
-Run the tests:
+Run the tests (they build the cells first, since some measure the built layouts):
 
     make test
 
@@ -32,6 +32,12 @@ Any parameter of a cell can also be given as `--param NAME=VALUE`, a bare number
 or fF) or a number with a prefix (1u, 12f):
 
     .venv/bin/coincidencetiler build --kit sg13g2 --cell ct_pfet_pair --param w=2 --param l=130n
+
+The project's own check of the cuts around each SG13G2 MIM (Via4 to MIM spacing and the Vmim cuts), which
+no deck of sign-off's SG13G2 DRC checks, builds the SG13G2 cells and measures them (Central cells, section
+Devices):
+
+    make check-mim
 
 The hand model prints the operating point of a kit, with the margin of every budget:
 
