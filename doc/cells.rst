@@ -135,8 +135,8 @@ Every size must be on the 5 nm grid. A size outside its range stops the build wi
 MIM.i on SG13G2
 ~~~~~~~~~~~~~~~
 
-On SG13G2 that spacing has two readings. MIM.i in Magic's DRC tech file asks 0.81 um from a Via4 cut to the
-MIM, but Magic's GDS input (the "layer via4 VIA4" block of its cifin tech file) grows each Via4 cut by 5 nm
+MIM.i, the spacing from a Via4 cut under the bottom plate to the MIM, has two readings. Magic's DRC tech file
+asks 0.81 um, but Magic's GDS input (the "layer via4 VIA4" block of its cifin tech file) grows each Via4 cut by 5 nm
 before it measures, so a cut drawn 0.81 um off reads 0.805 um off and fails. The kit data hold that 5 nm as a
 reading margin, and the cells draw every Via4 cut at least 0.815 um from the MIM, already on the 5 nm grid: the
 bottom plate's tab is 0.62 um wide, and its via column stands 0.6 um (MIM.c) plus 0.215 um from the MIM. No

@@ -139,15 +139,18 @@ class Kit:
         """The manufacturing grid in database units."""
         return round(self.rule("grid") / self.dbu)
 
+    def on_grid(self, um):
+        """A length in um in database units, rounded up to the manufacturing grid."""
+        return int(math.ceil(round(um / self.dbu, 6) / self.grid) * self.grid)
+
     def nm(self, role):
         """A rule in database units, rounded up to the manufacturing grid."""
-        value = self.rule(role) / self.dbu
-        return int(math.ceil(round(value, 6) / self.grid) * self.grid)
+        return self.on_grid(self.rule(role))
 
     def drawn_nm(self, role):
         """The spacing drawn for a rule in database units: the rule and its reading margin, rounded up to the grid."""
-        value = (self.rule(role) + (self.read_margins[role].value if role in self.read_margins else 0.0)) / self.dbu
-        return int(math.ceil(round(value, 6) / self.grid) * self.grid)
+        margin = self.read_margins[role].value if role in self.read_margins else 0.0
+        return self.on_grid(self.rule(role) + margin)
 
     def nm_if(self, role):
         """As nm, or 0 where the kit has no such rule."""

@@ -35,7 +35,7 @@ or fF) or a number with a prefix (1u, 12f):
 
 The project's own check of the cuts around each SG13G2 MIM (Via4 to MIM spacing and the Vmim cuts), which
 no deck of sign-off's SG13G2 DRC checks, builds the SG13G2 cells and measures them (Central cells, section
-Devices):
+MIM.i on SG13G2):
 
     make check-mim
 
