@@ -3,8 +3,8 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
 KITS ?= sky130 sg13g2
-CELLS_sky130 ?= ct_pump_pair ct_mim_pair ct_pfet_pair
-CELLS_sg13g2 ?= ct_pump_pair ct_mim_pair ct_pfet_pair
+CELLS_sky130 ?= ct_pump_pair ct_mim_pair ct_pfet_pair ct_latch_pair ct_enable_pair ct_clock_gate_pair ct_arbiter
+CELLS_sg13g2 ?= ct_pump_pair ct_mim_pair ct_pfet_pair ct_latch_pair ct_enable_pair ct_clock_gate_pair ct_arbiter
 
 # the generators at the ends of their ranges, signed off beside the default cells
 VARIANTS_sky130 = ct_pump_pair_smallest ct_pump_pair_large ct_pump_pair_largest \
@@ -64,6 +64,34 @@ VARIANT_sg13g2_ct_pump_pair_output_small = --cell ct_pump_pair --diode-w 4u --di
 VARIANT_sg13g2_ct_pfet_pair_smallest = --cell ct_pfet_pair --param w=0.3 --param l=0.13
 VARIANT_sg13g2_ct_pfet_pair_largest = --cell ct_pfet_pair --param w=10 --param l=4
 VARIANT_sg13g2_ct_pfet_pair_odd = --cell ct_pfet_pair --param w=1.005 --param l=0.135
+
+# the slice primitives at the ends of their ranges, and sizes that are odd multiples of the grid
+VARIANTS_sky130 += ct_latch_pair_smallest ct_latch_pair_largest ct_latch_pair_odd ct_enable_pair_smallest ct_enable_pair_largest ct_enable_pair_odd ct_clock_gate_pair_smallest ct_clock_gate_pair_largest ct_clock_gate_pair_odd ct_arbiter_smallest ct_arbiter_largest ct_arbiter_odd
+VARIANT_sky130_ct_latch_pair_smallest = --cell ct_latch_pair --param follower_w=0.42 --param follower_l=0.15 --param pair_w=0.42 --param pair_l=0.15 --param load_w=0.42 --param load_l=0.15 --param tail_w=0.42 --param tail_l=0.15 --param tail_stack=1 --param follower_stack=1 --param logic_wn=0.42 --param logic_wp=0.42 --param logic_l=0.15 --param sense_wp=0.42
+VARIANT_sky130_ct_latch_pair_largest = --cell ct_latch_pair --param follower_w=10 --param follower_l=4 --param pair_w=10 --param pair_l=4 --param load_w=10 --param load_l=4 --param tail_w=10 --param tail_l=4 --param tail_stack=8 --param follower_stack=8 --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param sense_wp=10
+VARIANT_sky130_ct_latch_pair_odd = --cell ct_latch_pair --param follower_w=1.005 --param follower_l=0.155 --param pair_w=1.005 --param pair_l=0.155 --param load_w=1.005 --param load_l=0.155 --param tail_w=1.005 --param tail_l=0.155 --param tail_stack=3 --param follower_stack=3 --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.155 --param sense_wp=1.005
+VARIANT_sky130_ct_enable_pair_smallest = --cell ct_enable_pair --param logic_wn=0.42 --param logic_wp=0.42 --param logic_l=0.15
+VARIANT_sky130_ct_enable_pair_largest = --cell ct_enable_pair --param logic_wn=10 --param logic_wp=10 --param logic_l=4
+VARIANT_sky130_ct_enable_pair_odd = --cell ct_enable_pair --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.155
+VARIANT_sky130_ct_clock_gate_pair_smallest = --cell ct_clock_gate_pair --param logic_wn=0.42 --param logic_wp=0.42 --param logic_l=0.15 --param driver_wn=0.42 --param driver_wp=0.42 --param driver_fingers=1
+VARIANT_sky130_ct_clock_gate_pair_largest = --cell ct_clock_gate_pair --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param driver_wn=10 --param driver_wp=10 --param driver_fingers=8
+VARIANT_sky130_ct_clock_gate_pair_odd = --cell ct_clock_gate_pair --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.155 --param driver_wn=1.005 --param driver_wp=1.005 --param driver_fingers=3
+VARIANT_sky130_ct_arbiter_smallest = --cell ct_arbiter --param logic_wn=0.42 --param logic_wp=0.42 --param logic_l=0.15 --param filter_wn=0.42 --param filter_wp=0.42
+VARIANT_sky130_ct_arbiter_largest = --cell ct_arbiter --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param filter_wn=10 --param filter_wp=10
+VARIANT_sky130_ct_arbiter_odd = --cell ct_arbiter --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.155 --param filter_wn=1.005 --param filter_wp=1.005
+VARIANTS_sg13g2 += ct_latch_pair_smallest ct_latch_pair_largest ct_latch_pair_odd ct_enable_pair_smallest ct_enable_pair_largest ct_enable_pair_odd ct_clock_gate_pair_smallest ct_clock_gate_pair_largest ct_clock_gate_pair_odd ct_arbiter_smallest ct_arbiter_largest ct_arbiter_odd
+VARIANT_sg13g2_ct_latch_pair_smallest = --cell ct_latch_pair --param follower_w=0.3 --param follower_l=0.13 --param pair_w=0.3 --param pair_l=0.13 --param load_w=0.3 --param load_l=0.13 --param tail_w=0.3 --param tail_l=0.13 --param tail_stack=1 --param follower_stack=1 --param logic_wn=0.3 --param logic_wp=0.3 --param logic_l=0.13 --param sense_wp=0.3
+VARIANT_sg13g2_ct_latch_pair_largest = --cell ct_latch_pair --param follower_w=10 --param follower_l=4 --param pair_w=10 --param pair_l=4 --param load_w=10 --param load_l=4 --param tail_w=10 --param tail_l=4 --param tail_stack=8 --param follower_stack=8 --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param sense_wp=10
+VARIANT_sg13g2_ct_latch_pair_odd = --cell ct_latch_pair --param follower_w=1.005 --param follower_l=0.135 --param pair_w=1.005 --param pair_l=0.135 --param load_w=1.005 --param load_l=0.135 --param tail_w=1.005 --param tail_l=0.135 --param tail_stack=3 --param follower_stack=3 --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.135 --param sense_wp=1.005
+VARIANT_sg13g2_ct_enable_pair_smallest = --cell ct_enable_pair --param logic_wn=0.3 --param logic_wp=0.3 --param logic_l=0.13
+VARIANT_sg13g2_ct_enable_pair_largest = --cell ct_enable_pair --param logic_wn=10 --param logic_wp=10 --param logic_l=4
+VARIANT_sg13g2_ct_enable_pair_odd = --cell ct_enable_pair --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.135
+VARIANT_sg13g2_ct_clock_gate_pair_smallest = --cell ct_clock_gate_pair --param logic_wn=0.3 --param logic_wp=0.3 --param logic_l=0.13 --param driver_wn=0.3 --param driver_wp=0.3 --param driver_fingers=1
+VARIANT_sg13g2_ct_clock_gate_pair_largest = --cell ct_clock_gate_pair --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param driver_wn=10 --param driver_wp=10 --param driver_fingers=8
+VARIANT_sg13g2_ct_clock_gate_pair_odd = --cell ct_clock_gate_pair --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.135 --param driver_wn=1.005 --param driver_wp=1.005 --param driver_fingers=3
+VARIANT_sg13g2_ct_arbiter_smallest = --cell ct_arbiter --param logic_wn=0.3 --param logic_wp=0.3 --param logic_l=0.13 --param filter_wn=0.3 --param filter_wp=0.3
+VARIANT_sg13g2_ct_arbiter_largest = --cell ct_arbiter --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param filter_wn=10 --param filter_wp=10
+VARIANT_sg13g2_ct_arbiter_odd = --cell ct_arbiter --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.135 --param filter_wn=1.005 --param filter_wp=1.005
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

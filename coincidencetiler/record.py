@@ -33,6 +33,8 @@ class Via:
     x: int
     y: int
     half: str = ""
+    # a bare cut draws no pads; the wires around it enclose it
+    bare: bool = False
 
 
 @dataclass(frozen=True)
@@ -79,8 +81,8 @@ class Record:
         self.wires.append(Wire(net, layer, box, half))
         return box
 
-    def via(self, net, cut, x, y, half=""):
-        self.vias.append(Via(net, cut, x, y, half))
+    def via(self, net, cut, x, y, half="", bare=False):
+        self.vias.append(Via(net, cut, x, y, half, bare))
 
     def stack_cuts(self, lower, upper):
         metals = self.kit.metals
@@ -119,6 +121,8 @@ class Record:
         below, above = next((low, high) for cut, low, high in self.kit.vias() if cut == via.cut)
         size = self.kit.nm(f"{via.cut}.size")
         cut = centred(via.x, via.y, size, size)
+        if via.bare:
+            return [(via.cut, cut)]
         if below == "local":
             low = pad_enclosure(self.kit, size, None, "local")
             high = pad_enclosure(self.kit, size, "metal1.contact_end", above)
@@ -143,7 +147,7 @@ class Record:
         for w in [w for w in self.wires if w.half == "signal"]:
             self.wires.append(Wire(net(w.net), w.layer, w.box.mirrored(self.axis), half))
         for v in [v for v in self.vias if v.half == "signal"]:
-            self.vias.append(Via(net(v.net), v.cut, 2 * self.axis - v.x, v.y, half))
+            self.vias.append(Via(net(v.net), v.cut, 2 * self.axis - v.x, v.y, half, v.bare))
 
     def nets(self):
         found = set()

@@ -387,6 +387,419 @@ extract to equal values on both kits.
 
 Each transistor's source faces the axis, so the two sources couple more than the drains.
 
+Slice primitives
+----------------
+
+The latch pair, the enable pair, the clock gate pair and the arbiter are transistor circuits of the slice's
+logic, drawn by one row builder (``coincidencetiler.primitives.logic``) from a list of the signal half's
+transistors. Each side is one row: the NMOS devices beside the axis on a VSS rail that runs across it, and the
+PMOS devices outside them in one n-well on a VDD rail of their own. Every body is on its supply. The implants
+of each group are drawn as one shape, and the NMOS ones reach the axis and merge with their mirror image. Each
+drain, source and gate rises on a metal2 column of its own to a metal3 track of its net in the channel above the
+row, so that no two columns or tracks meet. A source or drain on the row's own supply is strapped down to its tap
+in metal1 instead. The gate's column stands one column pitch beside the drain's, reached by a metal1 strip at
+the height of the gate contact. The VDD rails of the two sides are joined by a VDD track across the whole cell,
+and each net shared by both halves (CLK_SMP, CLK_VTC, VDD) has one track, symmetric about the axis, with its pin on
+the axis, so CLK_VTC reaches both sides on branches of equal length, layers and vias.
+
+A net of the reference half used in the signal half's list crosses the axis. Only the arbiter has such nets, the
+cross-coupled outputs S_O and R_O. Outside the crossover zone each runs on one track of a set of four, S_O on the
+second and R_O on the third on the signal side, and their mirror images on the reference side. Inside the zone
+(three column pitches either side of the axis) S_O climbs to the fourth track and R_O drops to the first, so that
+both take two metal2 jogs, three metal3 runs and four via2 of equal lengths and cross each other once. Every
+shape outside the crossover is the mirror image of its partner, which the tests check for every cell and
+variant.
+
+The row builder draws the routing at the kit's own widths: metal2 columns wide enough to enclose via1 and via2
+(0.28 um on SKY130, 0.2 um on SG13G2) at a pitch of that width and the metal2 spacing, and metal3 tracks that
+enclose via2 (0.33 um, 0.2 um), stretched where a track would fall under the metal3 area rule. Single rows keep
+every cell clean for any set of sizes inside the ranges, at the cost of area.
+
+ct_latch_pair
+-------------
+
+The signal and reference latches, one a side. Each compares its RAMP with VDD. Two matched NMOS source followers
+(gates on RAMP and on VDD, drains on VDD) shift both down into an NMOS pair on a PMOS mirror, which keeps the
+pair's drains clear of its tail, since with its gates at VDD a pair on a mirror has only the difference of the
+NMOS and PMOS gate voltages, about 5 mV, across it. The followers and the pair each sit on a stack of long NMOS
+whose gates are ON, high while CLK_SMP is high and the latch has not tripped, so the latch draws no current while
+CLK_SMP is low or once it has tripped. An inverter senses the mirror's output and sets a latch,
+QB = not (Y or TRIP and CLK_SMP), so TRIP rises at the first crossing and holds until CLK_SMP falls, however
+far the ramp falls back. ON falls only after TRIP has risen, so the latch holds itself before its comparator is
+switched off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - S_RAMP, R_RAMP
+     - the filtered ramps (metal3)
+   * - S_TRIP, R_TRIP
+     - high from the first crossing of VDD until CLK_SMP falls (metal3)
+   * - CLK_SMP
+     - sample clock, shared, pin on the axis (metal3)
+   * - VDD, VSS
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default, SKY130
+     - Default, SG13G2
+     - Range
+   * - follower_w, follower_l
+     - 4 um, 1 um
+     - 1.5 um, 2 um
+     - the transistor range of the kit
+   * - pair_w, pair_l
+     - 4 um, 1 um
+     - 4 um, 1 um
+     - the transistor range of the kit
+   * - load_w, load_l
+     - 1 um, 1 um
+     - 2 um, 1 um
+     - the transistor range of the kit
+   * - tail_w, tail_l
+     - 0.42 um, 4 um
+     - 0.3 um, 4 um
+     - the transistor range of the kit
+   * - tail_stack, follower_stack
+     - 2, 4
+     - 2, 4
+     - 1 to 8
+   * - logic_wn, logic_wp, logic_l
+     - 0.42 um, 0.84 um, 0.15 um
+     - 0.42 um, 0.84 um, 0.15 um
+     - the transistor range of the kit
+   * - sense_wp
+     - 0.84 um
+     - 4 um
+     - the transistor range of the kit
+
+The bench latch (benches/latch.sp) holds both ramps 0.6 V below VDD, raises CLK_SMP, and ramps them through VDD
+at the slope of the ramp near VDD at ss_cold (18 mV/ns on SKY130, 5 mV/ns on SG13G2), then drops them 60 mV below
+VDD. The figures below are from ``signoff sim`` of that bench on the extracted cell (Magic, capacitance only),
+and the sigma from 40 fixed-seed mismatch samples at tt, which the row latch_trip_sigma of ``signoff run``
+repeats. Both TRIP outputs held at every corner on both kits. The trip point is where TRIP crosses VDD/2, and at
+these slow slopes it is mostly the latch's delay times the slope. The nominal trip points of the two sides agree
+within 0.001 mV.
+
+.. list-table:: ct_latch_pair, extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+     - Hand model's target
+   * - trip point above VDD, tt and ss_cold
+     - 201 mV, 295 mV
+     - 66.4 mV, 73.8 mV
+     -
+   * - sigma of the two sides' difference, 40 samples, tt
+     - 7.87 mV (mean 1.39 mV)
+     - 7.10 mV (mean -2.07 mV)
+     - 2.0 mV, 1.0 mV
+   * - delay from the crossing to TRIP at 90 % of VDD
+     - 7.9 ns (ff_cold) to 19.0 ns (ss_hot)
+     - 9.5 ns (ff_cold) to 20.9 ns (ss_hot)
+     - 3 ns
+   * - current a side before the trip
+     - 6.3 uA (ss_hot) to 19.4 uA (ff_cold)
+     - 4.9 uA (ss_hot) to 18.1 uA (ff_cold)
+     - 2 uA
+   * - current a side after the trip
+     - 0.21 uA to 0.90 uA
+     - 0.10 uA to 0.40 uA
+     -
+   * - capacitance on RAMP, tt
+     - 48 fF
+     - 10.8 fF
+     - near or below 40 fF
+
+The latch misses its share of the offset, its delay and its current on both kits, and signoff/pending lists the
+three misses. With the measured sigma in place of the share (``coincidencetiler model --kit sky130 --param
+latch_sigma_mv=7.87`` and ``--kit sg13g2 --param latch_sigma_mv=7.10``) the hand model gives an offset sigma of
+the slice of 9.35 mV on SKY130 and 7.73 mV on SG13G2, both over the specification's 6 mV, so the operating points
+stand unchanged until the latch is drawn again. Three effects set the figures. While CLK_SMP is low every node of
+the comparator floats, and when ON rises the sink gates kick the followers' sources and the tail up (to 1.66 V
+and 1.39 V on SKY130 at tt), so at a few uA the comparator needs about 10 ns to settle, and with less current than
+the chosen stacks give it was still settling at the crossing. The mirror load sets the mismatch: 30 instances
+of the kit's models gave a sigma of 1.9 mV for a 4 um by 1 um nfet and 2.1 mV for a 2 um by 2 um pfet, and a load
+large enough to match settles too slowly. The routing of the row adds about 11 fF on the sense node. A
+comparator whose nodes are precharged while CLK_SMP is low, without a DC path, would remove the first of these.
+The capacitance on RAMP reads 48 fF on SKY130, above the filter's 40 fF, where the follower's source is still
+settling at the crossing.
+
+A hand check of the sink current on SKY130 at tt agrees within a factor of 1.5 and in sense. Taking the follower
+sink as one 0.42 um by 16 um device in triode, with 250 uA/V2 of transconductance factor, a threshold of 0.5 V,
+1.8 V on its gate and 0.97 V across it, gives 5.2 uA, and the tail, 0.42 um by 8 um with 0.30 V across it,
+4.5 uA, so 14.9 uA a side against 10.2 uA in the schematic run. Mobility loss at 1.3 V of overdrive and the
+narrow-width and body effects of the stack account for the rest.
+
+Two attempts were made. The first put the NMOS pair, with its gates on RAMP and VDD, straight on the PMOS mirror.
+Its pair had 5.3 mV (SKY130) and 5.4 mV (SG13G2) across it at tt in ngspice, and the latch either never tripped
+(SG13G2 at four corners) or tripped only after the ramp had fallen back; the best sizes found gave a sigma of
+14.8 mV on the schematic of SKY130. The second is the cell above.
+
+ct_enable_pair
+--------------
+
+Two static flip-flops with asynchronous clear, one a side, with D tied high inside, clocked by CLK_SMP and
+cleared by their latch. The master is a pass device from VDD into a NAND2 with the inverted clear, held by a
+clocked inverter while CLK_SMP is high. The slave passes the master while CLK_SMP is high into a NOR2 with the
+clear, and is held by a clocked inverter while CLK_SMP is low. While CLR is high EN is low, the master holds a
+cleared state, and the next rising edge of CLK_SMP with CLR low sets EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - S_CLR, R_CLR
+     - clear, the latch's TRIP (metal3)
+   * - S_EN, R_EN
+     - enable of each pump (metal3)
+   * - CLK_SMP
+     - clock, shared, pin on the axis (metal3)
+   * - VDD, VSS
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - logic_wn, logic_wp
+     - 2.5 um, 5.0 um
+     - the transistor range of the kit
+   * - logic_l
+     - 0.15 um on SKY130, 0.13 um on SG13G2
+     - the transistor range of the kit
+
+The routing of the row puts 12 fF to 17 fF on every inner net, so the extracted clock-to-output is 1.6 to 1.9
+times the schematic one, and the devices are sized up until the gain became small. The bench enable
+(benches/enable.sp) loads EN with 45 fF, the input of the extracted ct_clock_gate_pair (34 fF on SKY130 and
+42 fF on SG13G2) with a margin, and drives CLK_SMP and CLR with 100 ps edges. The table gives the slower side
+at each corner from ``signoff sim`` of that bench on the extracted cell. EN stayed low at every corner from CLR
+falling with CLK_SMP low until the next rising edge.
+
+.. list-table:: Clock-to-output and clear-to-output, extracted cell (ps)
+   :header-rows: 1
+
+   * - Corner
+     - SKY130, CLK_SMP to EN
+     - SKY130, CLR to EN
+     - SG13G2, CLK_SMP to EN
+     - SG13G2, CLR to EN
+   * - tt
+     - 405.5
+     - 88.5
+     - 315.2
+     - 76.2
+   * - ss_cold
+     - 617.0
+     - 99.1
+     - 485.7
+     - 105.5
+   * - ss_hot
+     - 554.1
+     - 123.0
+     - 492.1
+     - 108.8
+   * - ff_cold
+     - 296.9
+     - 69.1
+     - 214.9
+     - 59.3
+   * - ff_hot
+     - 309.1
+     - 83.8
+     - 235.4
+     - 63.8
+
+The least setup time of the slice (Comparator slice page, section Clock timing) is set from the slowest
+clock-to-output. Over 20 fixed-seed mismatch samples of the extracted cell at tt, EN of the two sides rose
+2.8 ps (SKY130) and 2.9 ps (SG13G2) apart in RMS, at most 6.4 ps and 5.5 ps.
+
+ct_clock_gate_pair
+------------------
+
+For each pump a NAND3 of CLK_VTC, CLK_SMP and the enable drives PHI1 through an inverter, and a NAND3 of the
+inverted CLK_VTC, CLK_SMP and the enable drives PHI2. Both phases are therefore low while CLK_SMP is low (the
+pump is held) and while EN is low (the pump has stopped), and since CLK_SMP rises while CLK_VTC is low, the
+first edge of a conversion raises PHI2 once EN is set. Each driver is driver_fingers parallel inverters. CLK_VTC
+enters on the axis and reaches both sides on one symmetric track, and the inverter of CLK_VTC is repeated on
+each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - S_EN, R_EN
+     - enable of each pump (metal3)
+   * - S_PHI1, S_PHI2, R_PHI1, R_PHI2
+     - the two phases of each pump, to the bottom plates of its capacitors (metal3)
+   * - CLK_VTC, CLK_SMP
+     - pump clock and sample clock, shared, pins on the axis (metal3)
+   * - VDD, VSS
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default, SKY130
+     - Default, SG13G2
+     - Range
+   * - logic_wn, logic_wp
+     - 3.0 um, 2.0 um
+     - 3.0 um, 2.5 um
+     - the transistor range of the kit
+   * - logic_l
+     - 0.15 um
+     - 0.13 um
+     - the transistor range of the kit
+   * - driver_wn, driver_wp
+     - 5 um, 10 um
+     - 4 um, 8 um
+     - the transistor range of the kit
+   * - driver_fingers
+     - 2
+     - 2
+     - 1 to 8
+
+The bench clock_gate (benches/clock_gate.sp) loads each phase with the pump capacitors of the operating point
+plus 12 % of each for its plate to the substrate: 3 x 48 fF on both phases on SKY130, and 4 x 48 fF on PHI1 and
+3 x 48 fF on PHI2 on SG13G2. CLK_VTC runs at 200 MHz, CLK_SMP rises the least setup time before a rising edge
+of CLK_VTC, and EN rises the slowest clock-to-output of ct_enable_pair after CLK_SMP. The edges were limited by
+the NAND3 rather than the driver, so its NMOS stack is wide. The figures are from ``signoff sim`` of that bench
+on the extracted cell.
+
+.. list-table:: Slowest 10 % to 90 % edge of either phase, extracted cell (ps)
+   :header-rows: 1
+
+   * - Corner
+     - SKY130
+     - SG13G2
+   * - tt
+     - 162.1
+     - 159.3
+   * - ss_cold
+     - 215.3
+     - 221.3
+   * - ss_hot
+     - 223.7
+     - 248.6
+   * - ff_cold
+     - 131.6
+     - 108.6
+   * - ff_hot
+     - 168.8
+     - 130.3
+
+Every edge lies inside a quarter of the 2.5 ns half period. Both phases stayed within 3 mV of VSS while CLK_SMP
+was low and while EN was low. The first PHI2 pulse after CLK_SMP rises is whole (above 90 % of VDD) at every
+corner and 600 ps to 722 ps wide on SKY130 and 508 ps to 530 ps on SG13G2. The two sides' phases are 0 ps apart
+on the extracted cell, whose halves are mirror images, and 5.3 ps (SKY130) and 7.2 ps (SG13G2) in RMS over 20
+fixed-seed mismatch samples at tt, at most 10.1 ps and 11.0 ps. Both pumps' gates and drivers take 3.98 pJ a
+CLK_VTC period at tt on SKY130, of which 2.09 pJ charge the loads, and 1.98 pJ on SG13G2 (1.08 pJ in the loads).
+The rest is the drivers' own capacitance and the routing of the row, which the hand model's energy budget does
+not hold yet. A hand check on SKY130 at tt agrees within 6 %: the driver's NMOS sinks 2.72 mA at 0.9 V from
+drain to source with its gate at 1.41 V, where the NAND3 output stands when PHI1 crosses VDD/2, which slews the
+161 fF load at 16.9 V/ns, against 15.8 V/ns between 40 % and 60 % of VDD in the schematic run.
+
+ct_arbiter
+----------
+
+The arbiter is the slice's 1-bit phase detector. Two cross-coupled NAND2 gates (S_O = not (S_IN and R_O) and
+its mirror image) grant the input that rises first, and a metastability filter on each side, a PMOS with its
+gate on S_O and its source on R_O beside an NMOS with its gate on S_O, raises S_G only once R_O stands a
+threshold above S_O. Two inverters drive S_D (the slice's D) and R_D (its DB). Both outputs are low while both
+inputs are low, and the inputs are the latches' TRIP outputs, which are low while CLK_SMP is low. The
+cross-coupled nets cross the axis in the crossover zone as described above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - S_IN, R_IN
+     - the signal and reference latch outputs (metal3)
+   * - S_D, R_D
+     - high when S_IN or R_IN rose first; the slice's D and DB (metal3)
+   * - VDD, VSS
+     - supply (VDD on metal3, VSS on the metal1 rail)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - logic_wn, logic_wp
+     - 1.68 um
+     - the transistor range of the kit
+   * - logic_l
+     - 0.15 um on SKY130, 0.13 um on SG13G2
+     - the transistor range of the kit
+   * - filter_wn, filter_wp
+     - 0.42 um, 0.84 um
+     - the transistor range of the kit
+
+The NAND devices are wide because they set the arbiter's time offset, and short because a longer channel slows
+the regeneration. The bench arbiter (benches/arbiter.sp, read by benches/arbiter_decision.py) raises S_IN and
+R_IN in 140 ps a time dt apart into 5 fF a output, and judges the outputs from 1 ns after the first edge, the
+arbiter's share of the 5 ns of latch, flip-flop and arbiter delay. The figures below are from
+``signoff sim`` of that bench on the extracted cell (Magic, capacitance only) at tt and ss_cold, with dt of 1 ps
+to 1 ns in both signs. The right output won at every dt, and D and DB were never high together nor above
+10 % of VDD while both inputs were low.
+
+.. list-table:: Delay from the first input edge to the winning output at VDD/2, extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - dt of 1 ps, tt
+     - 0.68 ns
+     - 0.64 ns
+   * - dt of 1 ps, ss_cold
+     - 1.84 ns
+     - 1.70 ns
+   * - dt of 1 ns, tt
+     - 0.37 ns
+     - 0.32 ns
+   * - dt of 1 ns, ss_cold
+     - 0.59 ns
+     - 0.52 ns
+   * - least dt settled at 90 % of VDD within 1 ns, tt
+     - 1 ps
+     - 1 ps
+   * - least dt settled within 1 ns, ss_cold
+     - 20 ps
+     - 20 ps
+   * - dt of 0 ps (both at once), winner and delay, tt and ss_cold
+     - S, 0.81 ns and 2.84 ns
+     - S, 0.81 ns and 2.38 ns
+
+About 12 fF of routing on each of S_O and R_O makes the extracted delay 2.5 to 3.5 times the schematic one
+(0.24 ns and 0.50 ns at 1 ps on SKY130). A hand check on SKY130 at tt agrees within about 20 %: at the
+switching point of 0.823 V the cross-coupled inverter has 485 uS of gm and 32.6 uS of gds, and with 7.8 fF of
+device capacitance on S_O the regeneration time constant is 7.8 fF / 452 uS = 17.3 ps, so going from 10 ps to
+1 ps of dt should add 17.3 ps times ln 10, 40 ps, where the schematic added 49 ps. The extracted S_O and R_O carry
+12.202 fF and 12.265 fF on SKY130 and 14.020 fF and 14.067 fF on SG13G2 (sums of the extracted capacitors on
+each net), a difference of 0.5 % and 0.3 % that comes from the crossover's different neighbours, and the
+extracted cell favours S by 0.20 ps on SKY130 and 0.14 ps on SG13G2 at tt. The time offset of the arbiter from
+mismatch, found by bisection on dt over 30 fixed-seed samples of the schematic at tt, is 1.43 ps on SKY130 and
+1.39 ps on SG13G2, inside the 2 ps that the hand model allows for skew and arbiter together. On the extracted
+cell in ``signoff run`` the arbiter rows hold the right winner, one output high and the delay within 1 ns for
+inputs 20 ps to 1 ns apart at every corner. Inputs 1 ps to 10 ps apart at ss_cold and 1 ps to 2 ps apart at
+ss_hot had not settled 1 ns after the first edge, which two stretch rows print and signoff/pending lists.
+
 Variants
 --------
 

@@ -11,19 +11,13 @@ clocks and ideal sources, N = 4 and C = Cout = 12 fF, started from VSS unless
 the row states otherwise. These runs do not replace the benches of the project.
 The table below gives each finding with the test or run that covers it.
 
-The project holds three cells, drawn from the same cell code on SKY130 and
-SG13G2, each with variants at the ends of its ranges. ct_pump_pair has one
-plain diode stage per side, made of the diode-connected NMOS, an NMOS reset
-switch across the stage with its gate on RST, and the pump MIM. ct_mim_pair is
-the interdigitated MIM pair. ct_pfet_pair holds two mirrored PMOS in one
-n-well, which keeps the PMOS generator under DRC and LVS until the latch and
-the arbiter use it. DRC, LVS and extraction pass for every cell and variant in
-``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``,
-and the bench pump_reset has been run on both kits. The hand model and its
-benches (diode_spread, node_cap, cap_spread and pump_ramp, on the schematic)
-choose an operating point per kit. No slice, latch, flip-flop, clock gate,
-arbiter, sampler, half-symmetry or row check, or fault exists yet, so most
-findings are not covered yet.
+The project holds the central cells ct_pump_pair, ct_mim_pair and ct_pfet_pair and the slice primitives
+ct_latch_pair, ct_enable_pair, ct_clock_gate_pair and ct_arbiter, drawn from the same cell code on SKY130 and
+SG13G2, each with variants at the ends of its ranges. DRC, LVS and extraction pass for every cell and variant in
+``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``, which also run the benches latch,
+enable, clock_gate and arbiter on the extracted primitives. The hand model and its benches choose an operating
+point per kit. No slice, sampler, half-symmetry or row check, or fault exists yet, so most findings are not
+covered yet.
 
 Findings
 --------
@@ -87,9 +81,12 @@ Findings
        that conducts only once RAMP has passed VDD and then holds by feedback.
        The energy budget includes the latch current over the whole conversion,
        and Cout includes the gate load of the latch input.
-     - Not covered yet. The latch is one of the remaining primitives on
-       SKY130. The energy row of the conversion bench, on the schematic and
-       then on the extracted slice, will hold it.
+     - Partly covered. ct_latch_pair draws no current while CLK_SMP is low
+       or once it has tripped, and the row latch_current_after holds 1 uA a
+       side after the trip on the extracted cell at every corner. Before the
+       trip it draws 4.9 uA to 19.4 uA a side against the hand model's 2 uA
+       (row latch_current_before, a stretch row, listed as a miss). The
+       energy row of the conversion bench will hold the whole.
    * - R4
      - With C and Cout of 12 fF and the pump started from its input, the time
        gain is 0.2 to 1.5 ps/mV, below the 2 ps/mV first required. A Cout of
@@ -162,10 +159,12 @@ Findings
      - Every pump clock is gated by CLK_SMP as well as by its own enable. The
        conversion bench runs an underrange conversion followed by one 20 mV
        either side of the lowest threshold, and judges the second.
-     - Not covered yet. The clock gate comes with the remaining primitives and
-       the slice. The decision row of the conversion bench will hold it, and
-       the second reading below adds two rows on conversions that follow an
-       out-of-range one.
+     - Partly covered. ct_clock_gate_pair gates each phase by CLK_SMP as
+       well as by its enable, and the row clock_gate_stays_low holds both
+       phases low while CLK_SMP is low with EN high on the extracted cell at
+       every corner. The decision row of the conversion bench will hold the
+       slice, and the second reading below adds two rows on conversions that
+       follow an out-of-range one.
    * - R9
      - At ff with high passives a SKY130 stage steps by about 1.74 V, so the
        upper reset switches see 2.5 to 2.7 V from gate to drain against a
@@ -406,9 +405,10 @@ Findings
      - medium
      - The latch holds from the first crossing of VDD, and the ramp bench
        reports the first crossing.
-     - Not covered yet. No latch is drawn yet. A latch that holds from the
-       first crossing will cover it, and the ramp bench will report that
-       crossing.
+     - Partly covered. ct_latch_pair sets a latch at the first crossing that
+       holds until CLK_SMP falls, and the row latch_held holds both outputs
+       high after the ramps fall back 60 mV below VDD, on the extracted cell
+       at every corner. The ramp bench will report the first crossing.
    * - R24
      - At ff the nodes reached 3.16 V on SKY130 with N = 4, which put 3.16 V
        from drain to source on the RAMP reset device and from gate to bulk on
@@ -495,8 +495,12 @@ Findings
        SKY130 the hand model weighs offset against energy on these figures, and
        the stress row there needs a design that blocks twice the clock step or
        ends as a recorded miss.
-     - Not covered yet. The clock gate is not drawn. The clock gate pair and
-       its bench will cover it.
+     - Covered for the clock gate. ct_clock_gate_pair holds both phases low
+       while CLK_SMP or EN is low (row clock_gate_stays_low), and the first
+       edge of a conversion raises PHI2, whose first pulse the row
+       clock_gate_first_pulse holds whole at the least setup time, on the
+       extracted cell at every corner. The SKY130 stress part stays with the
+       stress row.
 
 Second reading of the plan
 --------------------------

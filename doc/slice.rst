@@ -68,7 +68,7 @@ Clock timing
      - while CLK_VTC is low
      - the slice and the array
    * - CLK_SMP rising edge to the next rising edge of CLK_VTC, minimum
-     - t_setup, not set yet
+     - t_setup: 1.12 ns on SKY130, 1.0 ns on SG13G2
      - the slice and the array
    * - CLK_SMP low time, minimum
      - 20 ns
@@ -89,10 +89,24 @@ The setup time t_setup must exceed the clock-to-output delay of the slowest
 enable flip-flop plus the clock skew of the array. It exists because an enable
 that was cleared in the previous conversion is set again late, which shortens
 the first pulse of its own pump only and makes the threshold depend on the
-previous result. Its value is not set yet and will be set when the enable
-flip-flop is characterised. Together with the rule on the CLK_VTC low phase,
-t_setup must stay below one half period of CLK_VTC, or no valid edge position
-is left.
+previous result. Together with the rule on the CLK_VTC low phase, t_setup must
+stay below one half period of CLK_VTC (2.5 ns), or no valid edge position is
+left.
+
+t_setup is set from the extracted ct_enable_pair and ct_clock_gate_pair. The
+slowest clock-to-output of the enable is 617 ps on SKY130 (ss_cold) and 492 ps
+on SG13G2 (ss_hot), each with 45 fF on EN, from ``signoff sim`` of the bench
+enable on the extracted cell at the five corners. To it are added 100 ps for
+the clock skew of the array, an allowance taken here and to be held by the
+array's H-tree, and 400 ps that the three-input NAND and its driver need to pass
+a whole first pulse: the bench clock_gate, with EN rising at the slowest
+clock-to-output after CLK_SMP, gave a first PHI2 pulse that never reached VDD/2
+at any corner with only the skew allowance, and a whole one at every corner on
+both kits with EN 400 ps ahead of CLK_VTC. The first pulse is then 600 ps to
+722 ps wide on SKY130 and 508 ps to 530 ps on SG13G2. This leaves 1.38 ns on
+SKY130 and 1.50 ns on SG13G2 inside the half period, and the sign-off row
+clock_gate_first_pulse holds the first pulse whole at t_setup on the extracted
+cell at every corner.
 
 The 80 ns high time leaves the 20 ns minimum low time at 10 MS/s. The 200 ns
 high time lets a late decision be measured and a missing one be seen.

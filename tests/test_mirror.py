@@ -10,10 +10,21 @@ from coincidencetiler.primitives import cell
 from coincidencetiler.writers import gds
 
 
+def crossing(item):
+    """A wire or via of a net of one side that is drawn for neither half: the crossover of the zone."""
+    return item.half == "" and item.net[:2] in ("S_", "R_")
+
+
+def outside_crossover(record):
+    return replace(record, wires=[w for w in record.wires if not crossing(w)],
+                   vias=[v for v in record.vias if not crossing(v)])
+
+
 def drawn_halves(record):
-    """Drawn shapes of each side of the axis, the left side mirrored, as counters of (layer, box)."""
+    """Drawn shapes of each side of the axis outside the crossover, the left side mirrored, as counters of
+    (layer, box)."""
     left, right = Counter(), Counter()
-    for layer, box in gds.shapes(record):
+    for layer, box in gds.shapes(outside_crossover(record)):
         if box.x1 <= record.axis:
             left[(layer, box.mirrored(record.axis))] += 1
         elif box.x0 >= record.axis:
@@ -35,7 +46,7 @@ def differences(record):
             found.append(f"{r.name} is not the mirror image of {s.name}")
         if r.params != s.params or r.kind != s.kind:
             found.append(f"{r.name} differs from {s.name} in kind or size")
-        if r.nets != {t: "R_" + n[2:] if n.startswith("S_") else n for t, n in s.nets.items()}:
+        if r.nets != {t: {"S_": "R_", "R_": "S_"}.get(n[:2], n[:2]) + n[2:] for t, n in s.nets.items()}:
             found.append(f"{r.name} is not wired as {s.name}")
     left, right = drawn_halves(record)
     if left != right:

@@ -8,8 +8,11 @@ Every view of a cell (SPICE netlist, GDS) is written from one placement record, 
 geometry realises the connections that the record states.
 
 The cells built so far are the central cells ct_pump_pair (one Dickson pump stage per side, mirrored about the
-slice axis), ct_mim_pair (mirrored columns of MIM units) and ct_pfet_pair (two mirrored PMOS in one n-well), each
-on SKY130 and on SG13G2 from the same cell code. doc/cells.rst describes them and their parameter ranges.
+slice axis), ct_mim_pair (mirrored columns of MIM units) and ct_pfet_pair (two mirrored PMOS in one n-well), and
+the slice primitives ct_latch_pair (the two latches that trip when their ramp crosses VDD), ct_enable_pair (the
+two enable flip-flops), ct_clock_gate_pair (the gates and drivers of both pumps' phases) and ct_arbiter (the
+cross-coupled NAND pair with its metastability filter), each on SKY130 and on SG13G2 from the same cell code.
+doc/cells.rst describes them, their parameter ranges and their characterisation.
 
 ## Set-up
 
@@ -32,6 +35,10 @@ Any parameter of a cell can also be given as `--param NAME=VALUE`, a bare number
 or fF) or a number with a prefix (1u, 12f):
 
     .venv/bin/coincidencetiler build --kit sg13g2 --cell ct_pfet_pair --param w=2 --param l=130n
+    .venv/bin/coincidencetiler build --kit sky130 --cell ct_latch_pair --param pair_w=3 --param tail_stack=2
+
+A whole number (units, tail_stack, driver_fingers) takes no prefix. Each cell checks every value against its own
+defaults and ranges, and a bad one stops the build with one error line and writes nothing.
 
 The project's own check of the cuts around each SG13G2 MIM (Via4 to MIM spacing and the Vmim cuts), which
 no deck of sign-off's SG13G2 DRC checks, builds the SG13G2 cells and measures them (Central cells, section
