@@ -532,7 +532,9 @@ comparator whose nodes are precharged while CLK_SMP is low, without a DC path, w
 The capacitance on RAMP reads 48 fF on SKY130, above the filter's 40 fF, where the follower's source is still
 settling at the crossing.
 
-A hand check of the sink current on SKY130 at tt agrees within a factor of 1.5 and in sense. Taking the follower
+The trip point follows from the delay and the slope within 3 %: 18 mV/ns times 11.5 ns is 207 mV against
+201 mV on SKY130 at tt, and 5 mV/ns times 13.5 ns is 67.5 mV against 66.4 mV on SG13G2. This ties the trip point
+to the delay of the same run, and is not a calculation of it from the devices. A hand check of the sink current on SKY130 at tt agrees within a factor of 1.5 and in sense. Taking the follower
 sink as one 0.42 um by 16 um device in triode, with 250 uA/V2 of transconductance factor, a threshold of 0.5 V,
 1.8 V on its gate and 0.97 V across it, gives 5.2 uA, and the tail, 0.42 um by 8 um with 0.30 V across it,
 4.5 uA, so 14.9 uA a side against 10.2 uA in the schematic run. Mobility loss at 1.3 V of overdrive and the
