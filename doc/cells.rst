@@ -623,7 +623,8 @@ falling with CLK_SMP low until the next rising edge.
      - 63.8
 
 The least setup time of the slice (Comparator slice page, section Clock timing) is set from the slowest
-clock-to-output. Over 20 fixed-seed mismatch samples of the extracted cell at tt, EN of the two sides rose
+clock-to-output. Over 20 fixed-seed mismatch samples of the extracted cell at tt, in a run of the bench outside the sign-off
+configurations, which hold no mismatch row for it, EN of the two sides rose
 2.8 ps (SKY130) and 2.9 ps (SG13G2) apart in RMS, at most 6.4 ps and 5.5 ps.
 
 ct_clock_gate_pair
@@ -707,7 +708,7 @@ Every edge lies inside a quarter of the 2.5 ns half period. Both phases stayed w
 was low and while EN was low. The first PHI2 pulse after CLK_SMP rises is whole (above 90 % of VDD) at every
 corner and 600 ps to 722 ps wide on SKY130 and 508 ps to 530 ps on SG13G2. The two sides' phases are 0 ps apart
 on the extracted cell, whose halves are mirror images, and 5.3 ps (SKY130) and 7.2 ps (SG13G2) in RMS over 20
-fixed-seed mismatch samples at tt, at most 10.1 ps and 11.0 ps. Both pumps' gates and drivers take 3.98 pJ a
+fixed-seed mismatch samples at tt in the same kind of run outside the sign-off configurations, at most 10.1 ps and 11.0 ps. Both pumps' gates and drivers take 3.98 pJ a
 CLK_VTC period at tt on SKY130, of which 2.09 pJ charge the loads, and 1.98 pJ on SG13G2 (1.08 pJ in the loads).
 The rest is the drivers' own capacitance and the routing of the row, which the hand model's energy budget does
 not hold yet. A hand check on SKY130 at tt agrees within 6 %: the driver's NMOS sinks 2.72 mA at 0.9 V from
@@ -796,7 +797,8 @@ device capacitance on S_O the regeneration time constant is 7.8 fF / 452 uS = 17
 12.202 fF and 12.265 fF on SKY130 and 14.020 fF and 14.067 fF on SG13G2 (sums of the extracted capacitors on
 each net), a difference of 0.5 % and 0.3 % that comes from the crossover's different neighbours, and the
 extracted cell favours S by 0.20 ps on SKY130 and 0.14 ps on SG13G2 at tt. The time offset of the arbiter from
-mismatch, found by bisection on dt over 30 fixed-seed samples of the schematic at tt, is 1.43 ps on SKY130 and
+mismatch, found by bisection on dt over 30 fixed-seed samples of the schematic at tt with a search deck that is not
+part of the project, is 1.43 ps on SKY130 and
 1.39 ps on SG13G2, inside the 2 ps that the hand model allows for skew and arbiter together. On the extracted
 cell in ``signoff run`` the arbiter rows hold the right winner, one output high and the delay within 1 ns for
 inputs 20 ps to 1 ns apart at every corner. Inputs 1 ps to 10 ps apart at ss_cold and 1 ps to 2 ps apart at

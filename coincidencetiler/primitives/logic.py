@@ -119,17 +119,17 @@ def pair(kit, cell, ports, params, fets):
             placed[fet.name] = record.device(fet.name, kind, device,
                                              {"d": fet.d, "g": fet.g, "s": fet.s, "b": POWER[kind]},
                                              x, y, half="signal")
-            groups[kind].append((fet, placed[fet.name], shapes, x, y))
+            groups[kind].append((fet, placed[fet.name], outline, x, y))
             column_limit = x + g_col
             core_limit = x + body.x0
         if groups[kind]:
-            extent = min(x + bounds(shapes).x0 for _, _, shapes, x, _ in groups[kind])
+            extent = min(x + outline.x0 for _, _, outline, x, _ in groups[kind])
             outer = {"columns": column_limit, "extent": min(extent, core_limit)}
 
     # terminals: supply straps to the tap, the others up on their columns
     top = 0
     for kind in ("nfet", "pfet"):
-        for fet, device, shapes, x, y in groups[kind]:
+        for fet, device, _, _, _ in groups[kind]:
             tap = record.terminal(device, "b")
             for name in "ds":
                 net = getattr(fet, name)
@@ -171,7 +171,8 @@ def pair(kit, cell, ports, params, fets):
     # implants and well of each group as one shape, the NMOS ones up to the axis to merge with their mirror
     for kind in ("nfet", "pfet"):
         layers = {}
-        for _, _, shapes, x, y in groups[kind]:
+        for _, device, _, x, y in groups[kind]:
+            shapes, _, _ = generator(kind).layout(kit, device.params)
             for layer, box in shapes:
                 if layer in MERGED:
                     placed_box = box.moved(x, y)
@@ -251,13 +252,6 @@ def pair(kit, cell, ports, params, fets):
                                                   and not reference_net(net)} | {"VSS"} | set(crossing)
                                                  | {partner(net) for net in crossing})))
     return record
-
-
-def bounds(shapes):
-    found = None
-    for _, box in shapes:
-        found = box if found is None else found.union(box)
-    return found
 
 
 def crossover(record, pitches, own, other, heights, zone):
