@@ -3,8 +3,10 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
 KITS ?= sky130 sg13g2
-CELLS_sky130 ?= ct_pump_pair ct_mim_pair ct_pfet_pair ct_latch_pair ct_enable_pair ct_clock_gate_pair ct_arbiter
-CELLS_sg13g2 ?= ct_pump_pair ct_mim_pair ct_pfet_pair ct_latch_pair ct_enable_pair ct_clock_gate_pair ct_arbiter
+CELLS_sky130 ?= ct_pump_pair ct_mim_pair ct_pfet_pair ct_latch_pair ct_enable_pair ct_clock_gate_pair ct_arbiter \
+  ct_stage_pair ct_output_pair ct_sampler_pair
+CELLS_sg13g2 ?= ct_pump_pair ct_mim_pair ct_pfet_pair ct_latch_pair ct_enable_pair ct_clock_gate_pair ct_arbiter \
+  ct_stage_pair ct_output_pair ct_sampler_pair
 
 # the generators at the ends of their ranges, signed off beside the default cells
 VARIANTS_sky130 = ct_pump_pair_smallest ct_pump_pair_large ct_pump_pair_largest \
@@ -92,6 +94,28 @@ VARIANT_sg13g2_ct_clock_gate_pair_odd = --cell ct_clock_gate_pair --param logic_
 VARIANT_sg13g2_ct_arbiter_smallest = --cell ct_arbiter --param logic_wn=0.3 --param logic_wp=0.3 --param logic_l=0.13 --param filter_wn=0.3 --param filter_wp=0.3
 VARIANT_sg13g2_ct_arbiter_largest = --cell ct_arbiter --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param filter_wn=10 --param filter_wp=10
 VARIANT_sg13g2_ct_arbiter_odd = --cell ct_arbiter --param logic_wn=1.005 --param logic_wp=1.005 --param logic_l=0.135 --param filter_wn=1.005 --param filter_wp=1.005
+
+# the pump stage, output and sampler at the ends of their ranges, and sizes that are odd multiples of the grid
+VARIANTS_sky130 += ct_stage_pair_smallest ct_stage_pair_largest ct_stage_pair_odd ct_output_pair_smallest ct_output_pair_largest ct_output_pair_odd ct_sampler_pair_smallest ct_sampler_pair_largest ct_sampler_pair_odd
+VARIANT_sky130_ct_stage_pair_smallest = --cell ct_stage_pair --param diode_w=0.42 --param diode_l=0.15 --param switch_w=0.42 --param switch_l=0.15 --param c_ff=2.65
+VARIANT_sky130_ct_stage_pair_largest = --cell ct_stage_pair --param diode_w=10 --param diode_l=4 --param switch_w=10 --param switch_l=4 --param c_ff=200
+VARIANT_sky130_ct_stage_pair_odd = --cell ct_stage_pair --param diode_w=2.005 --param diode_l=1.005 --param switch_w=1.005 --param switch_l=0.155 --param c_ff=47.37
+VARIANT_sky130_ct_output_pair_smallest = --cell ct_output_pair --param diode_w=0.42 --param diode_l=0.15 --param switch_w=0.42 --param switch_l=0.15 --param cout_ff=2.65 --param filter_wn=0.42 --param filter_wp=0.42 --param filter_l=0.15 --param filter_c_ff=2.65
+VARIANT_sky130_ct_output_pair_largest = --cell ct_output_pair --param diode_w=10 --param diode_l=4 --param switch_w=10 --param switch_l=4 --param cout_ff=400 --param filter_wn=10 --param filter_wp=10 --param filter_l=4 --param filter_c_ff=200
+VARIANT_sky130_ct_output_pair_odd = --cell ct_output_pair --param diode_w=2.005 --param diode_l=1.005 --param switch_w=1.005 --param switch_l=0.155 --param cout_ff=63.41 --param filter_wn=0.505 --param filter_wp=0.505 --param filter_l=1.005 --param filter_c_ff=39.77
+VARIANT_sky130_ct_sampler_pair_smallest = --cell ct_sampler_pair --param sample_wn=0.42 --param sample_wp=0.42 --param sample_l=0.15 --param hold_ff=2.65 --param boost_ff=2.65 --param follow_w=0.42 --param logic_wn=0.42 --param logic_wp=0.42 --param logic_l=0.15 --param delay_l=0.15
+VARIANT_sky130_ct_sampler_pair_largest = --cell ct_sampler_pair --param sample_wn=10 --param sample_wp=10 --param sample_l=4 --param hold_ff=2000 --param boost_ff=400 --param follow_w=10 --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param delay_l=4
+VARIANT_sky130_ct_sampler_pair_odd = --cell ct_sampler_pair --param sample_wn=8.005 --param sample_wp=8.005 --param sample_l=0.155 --param hold_ff=999.3 --param boost_ff=54.61 --param follow_w=4.005 --param logic_wn=0.505 --param logic_wp=1.005 --param logic_l=0.155 --param delay_l=0.505
+VARIANTS_sg13g2 += ct_stage_pair_smallest ct_stage_pair_largest ct_stage_pair_odd ct_output_pair_smallest ct_output_pair_largest ct_output_pair_odd ct_sampler_pair_smallest ct_sampler_pair_largest ct_sampler_pair_odd
+VARIANT_sg13g2_ct_stage_pair_smallest = --cell ct_stage_pair --param diode_w=0.3 --param diode_l=0.13 --param switch_w=0.3 --param switch_l=0.13 --param c_ff=2.15
+VARIANT_sg13g2_ct_stage_pair_largest = --cell ct_stage_pair --param diode_w=10 --param diode_l=4 --param switch_w=10 --param switch_l=4 --param c_ff=200
+VARIANT_sg13g2_ct_stage_pair_odd = --cell ct_stage_pair --param diode_w=2.005 --param diode_l=1.005 --param switch_w=1.005 --param switch_l=0.135 --param c_ff=47.37
+VARIANT_sg13g2_ct_output_pair_smallest = --cell ct_output_pair --param diode_w=0.3 --param diode_l=0.13 --param switch_w=0.3 --param switch_l=0.13 --param cout_ff=2.15 --param filter_wn=0.3 --param filter_wp=0.3 --param filter_l=0.13 --param filter_c_ff=2.15
+VARIANT_sg13g2_ct_output_pair_largest = --cell ct_output_pair --param diode_w=10 --param diode_l=4 --param switch_w=10 --param switch_l=4 --param cout_ff=400 --param filter_wn=10 --param filter_wp=10 --param filter_l=4 --param filter_c_ff=200
+VARIANT_sg13g2_ct_output_pair_odd = --cell ct_output_pair --param diode_w=2.005 --param diode_l=1.005 --param switch_w=1.005 --param switch_l=0.135 --param cout_ff=63.41 --param filter_wn=0.505 --param filter_wp=0.505 --param filter_l=1.005 --param filter_c_ff=39.77
+VARIANT_sg13g2_ct_sampler_pair_smallest = --cell ct_sampler_pair --param sample_wn=0.3 --param sample_wp=0.3 --param sample_l=0.13 --param hold_ff=2.15 --param boost_ff=2.15 --param follow_w=0.3 --param logic_wn=0.3 --param logic_wp=0.3 --param logic_l=0.13 --param delay_l=0.13
+VARIANT_sg13g2_ct_sampler_pair_largest = --cell ct_sampler_pair --param sample_wn=10 --param sample_wp=10 --param sample_l=4 --param hold_ff=2000 --param boost_ff=400 --param follow_w=10 --param logic_wn=10 --param logic_wp=10 --param logic_l=4 --param delay_l=4
+VARIANT_sg13g2_ct_sampler_pair_odd = --cell ct_sampler_pair --param sample_wn=8.005 --param sample_wp=8.005 --param sample_l=0.135 --param hold_ff=999.3 --param boost_ff=54.61 --param follow_w=4.005 --param logic_wn=0.505 --param logic_wp=1.005 --param logic_l=0.135 --param delay_l=0.505
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -8,7 +8,7 @@ from coincidencetiler.model.fit import RampError, read_ramp
 
 # logic levels as shares of vdd
 LOW, HIGH = 0.1, 0.9
-# the arbiter's share of the 5 ns of latch, flip-flop and arbiter delay, from the first input edge
+# the arbiter's 1 ns design target for its delay, from the first input edge
 SETTLE = 1e-9
 # outputs must be low from this long after both inputs are low again until the end of the run
 RESET = 1e-9

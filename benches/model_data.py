@@ -1,7 +1,9 @@
 """Runs the hand model's benches through signoff sim and writes its device data for one kit."""
+import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -16,16 +18,32 @@ GAIN_STEP = 0.005
 RAMP_INPUTS = {"sky130": "0.3,0.5,0.7,0.9,1.1", "sg13g2": "0.1,0.2,0.3,0.4,0.5,0.6"}
 RAMP_CORNERS = ("tt", "ss_cold", "ff_cold")
 
-# the drawn pumps on both kits, and the chosen sg13g2 point with its filter
-BENCHES = {"sky130": [("pump_ramp", "")], "sg13g2": [("pump_ramp", ""), ("pump_point", "point_")]}
+# the drawn pumps on both kits
+BENCHES = {"sky130": [("pump_ramp", "")], "sg13g2": [("pump_ramp", "")]}
 LINE = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*?)( mismatch)?: (.*)$")
+ROW = re.compile(r"^row \w+, (met|missed): [-+0-9.eE]+ ")
+ARBITER_APART = ("20p", "-20p")
+LOGIC_SECTIONS = ("[logic.", "[logic_spread]")
+
+# the extracted chain of the drawn point, on sg13g2 alone; its sections replace the point_ ones of the retired
+# pump_point bench, so a rerun drops any that are left
+CHAIN_KITS = ("sg13g2",)
+CHAIN_INPUTS = "0.1,0.2,0.3,0.4,0.5,0.6"
+CHAIN_FIGURES = ("t_cross_ns", "least_gain_ps_mv", "local_gain_ps_mv", "energy_pj", "phase_energy_pj",
+                 "hold_droop_mv")
+CHAIN_ENDS = {"low": "0", "high": "1"}
+CHAIN_SECTIONS = ("[chain_", "[point_")
 
 
-def sim(config, bench, *arguments):
-    command = ["signoff", "sim", config, bench, "--schematic", *arguments]
+def sim(config, bench, *arguments, schematic=True, misses=False):
+    """The bench's lines of one signoff sim. It must exit 0, or 1 where misses is set and every row printed a
+    figure that only missed its limit, as an --at of the arbiter judges each dt against every row's limit."""
+    command = ["signoff", "sim", config, bench, *(["--schematic"] if schematic else []), *arguments]
     done = subprocess.run(command, capture_output=True, text=True)
     lines = [line for line in done.stdout.splitlines() if line.startswith(bench + " ")]
-    if done.returncode != 0 or not lines:
+    rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    missed = misses and done.returncode == 1 and rows and all(ROW.match(line) for line in rows)
+    if (done.returncode != 0 and not missed) or not lines:
         sys.exit(f"{' '.join(command)} failed:\n{done.stdout}\n{done.stderr}")
     return lines, " ".join(command)
 
@@ -36,6 +54,10 @@ def figures(text):
         name, _, value = item.partition("=")
         found[name] = value
     return found
+
+
+def data_path(kit):
+    return Path(f"coincidencetiler/model/data/{kit}.toml")
 
 
 def main(kit):
@@ -109,7 +131,185 @@ def main(kit):
             out += ramps(kit, config, corner, bench, prefix)
         nominal = [line for line in out[start:] if line.startswith(("vin = ", "t_cross_ns = "))][:2]
         out += offsets(config, nominal, bench, prefix)
-    Path(f"coincidencetiler/model/data/{kit}.toml").write_text("\n".join(out) + "\n")
+    if kit in CHAIN_KITS:
+        out += [""] + chain(config)
+    out += [""] + logic(config)
+    data_path(kit).write_text("\n".join(out) + "\n")
+
+
+def main_only(kit, part):
+    """Rewrite the logic or the chain sections alone, in their place, and keep every other line of the data file
+    as it stands."""
+    if part == "chain" and kit not in CHAIN_KITS:
+        sys.exit(f"no chain bench on {kit}; the chain runs on {', '.join(CHAIN_KITS)}")
+    config = f"signoff/{kit}.toml"
+    path = data_path(kit)
+    text = path.read_text()
+    new = logic(config) if part == "logic" else chain(config)
+    path.write_text(replaced(text, LOGIC_SECTIONS if part == "logic" else CHAIN_SECTIONS, new))
+
+
+def without_logic(text):
+    return without(text, LOGIC_SECTIONS)
+
+
+def without(text, prefixes):
+    """The data file's text less the sections whose headers begin with one of prefixes, each from the comment
+    above its header to the next header."""
+    return "\n".join(cut(text, prefixes)[0]) + "\n"
+
+
+def cut(text, prefixes):
+    """The kept lines, and the index among them where the first dropped section stood (None for none)."""
+    kept, dropping, at, trailing = [], False, None, []
+    for line in text.splitlines():
+        if line.startswith("["):
+            dropping, was = line.startswith(prefixes), dropping
+            while dropping and kept and (not kept[-1] or kept[-1].startswith("#")):
+                kept.pop()
+            if dropping and at is None:
+                at = len(kept)
+
+            # the comment above a kept section that follows a dropped one belongs to the kept one
+            if was and not dropping:
+                kept += trailing
+        if dropping:
+            trailing = trailing + [line] if not line or line.startswith("#") else []
+        else:
+            kept.append(line)
+    return kept, at
+
+
+def replaced(text, prefixes, lines):
+    """The data file's text with the sections of prefixes replaced by lines, where the first of them stood, or at
+    the end where there was none."""
+    kept, at = cut(text, prefixes)
+    if at is None:
+        at = len(kept)
+    head, tail = kept[:at], kept[at:]
+    while head and not head[-1]:
+        head.pop()
+    while tail and not tail[0]:
+        tail.pop(0)
+    return "\n".join(head + [""] + lines + ([""] + tail if tail else [])) + "\n"
+
+
+def nominal(lines, command, corner):
+    """The figures of the nominal run at one corner, from the lines of a bench that may hold other runs."""
+    found = []
+    for line in lines:
+        match = LINE.match(line)
+        if not match:
+            sys.exit(f"unparsed line from {command}: {line}")
+        if match[2] == corner and not match[4]:
+            found.append((dict(item.split("=") for item in match[3].split()), figures(match[5])))
+    if not found:
+        sys.exit(f"{command} printed no nominal run at {corner}")
+    return found
+
+
+def number(values, name, command):
+    value = values.get(name)
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        sys.exit(f"{command} printed no number for {name} (got {value!r})")
+
+
+def logic(config):
+    """Latch, flip-flop and arbiter figures of the extracted cells at every corner, and the latch trip spread."""
+    out = ["# latch, enable and arbiter benches on the extracted cells; the latch bench drives both ramps at the",
+           "# ramp's own slope near VDD at ss_cold (18 mV/ns on sky130, 5 mV/ns on sg13g2) at every corner"]
+    spread = None
+    for corner in CORNERS:
+        lines, latch_command = sim(config, "latch", "--corner", corner, schematic=False, misses=True)
+        (_, latch), = nominal(lines, latch_command, corner)
+        if corner == "tt":
+            varied = [line for line in lines if line.startswith(f"latch {corner} mismatch: ")]
+            match = re.search(r"trip_diff_mv=\S+\(sigma ([0-9.eE+-]+)\)", varied[0] if varied else "")
+            if not match:
+                sys.exit(f"{latch_command} printed no sigma of trip_diff_mv")
+            spread = (float(match[1]), latch_command)
+
+        lines, enable_command = sim(config, "enable", "--corner", corner, schematic=False, misses=True)
+        (_, enable), = nominal(lines, enable_command, corner)
+
+        lines, arbiter_command = sim(config, "arbiter", "--corner", corner, "--at", "dt=" + ",".join(ARBITER_APART),
+                                     schematic=False, misses=True)
+        runs = nominal(lines, arbiter_command, corner)
+        if sorted(at.get("dt") for at, _ in runs) != sorted(ARBITER_APART):
+            sys.exit(f"{arbiter_command} did not print a run at each of dt {', '.join(ARBITER_APART)}")
+        arbiter = max(number(values, "t_delay_ns", arbiter_command) for _, values in runs)
+
+        out += ["", f"[logic.{corner}]",
+                f"trip_mv = {max(number(latch, n, latch_command) for n in ('s_trip_mv', 'r_trip_mv')):g}",
+                f"latch_delay_ns = {number(latch, 'delay_ns', latch_command):g}",
+                f"cin_ff = {max(number(latch, n, latch_command) for n in ('s_cin_ff', 'r_cin_ff')):g}",
+                f"latch_current_ua = {number(latch, 'i_before_ua', latch_command):g}",
+                f"enable_clk_q_ns = {number(enable, 'clk_q_ps', enable_command) / 1000:g}",
+                f"enable_clear_ns = {number(enable, 'clr_q_ps', enable_command) / 1000:g}",
+                f"arbiter_delay_ns = {arbiter:g}",
+                f'latch_command = "{latch_command}"',
+                f'enable_command = "{enable_command}"',
+                f'arbiter_command = "{arbiter_command}"']
+    sigma, command = spread
+    rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+    samples = next((row.get("samples") for row in rows if row.get("name") == "latch_trip_sigma"), None)
+    if not samples:
+        sys.exit(f"{config} has no latch_trip_sigma row with its samples")
+    out += ["", "[logic_spread]", "# the trip points' difference over the fixed seeds of the latch_trip_sigma row, tt",
+            f"trip_sigma_mv = {sigma:g}", f"samples = {samples}", f'command = "{command}"']
+    return out
+
+
+def chain(config):
+    """The extracted chain over the range at three corners, and the pump offset of 40 seeds at both ends."""
+    out = ["# the extracted chain of the drawn point: seven ct_stage_pair, ct_output_pair and ct_sampler_pair on",
+           "# each side, phases from ct_clock_gate_pair, each enable falling 10 ns after its latch input crosses VDD"]
+    for corner in RAMP_CORNERS:
+        asked = [float(v) for v in CHAIN_INPUTS.split(",")]
+        lines, command = sim(config, "chain_ramp", "--corner", corner, "--samples", "0", "--at", "vref_pos=0",
+                             "--at", f"vin_conv={CHAIN_INPUTS}", schematic=False, misses=True)
+        runs = {}
+        for at, values in nominal(lines, command, corner):
+            vin = number(at, "vin_conv", command)
+            if vin in runs:
+                sys.exit(f"{command} printed two nominal runs at vin_conv {vin:g}")
+            runs[vin] = values
+        if sorted(runs) != asked:
+            sys.exit(f"{command} printed runs at vin_conv {sorted(runs)}, not at {CHAIN_INPUTS}")
+        out += ["", f"[chain_ramp.{corner}]", f"# {command}", "vin = [" + ", ".join(f"{v:g}" for v in asked) + "]"]
+        for name in CHAIN_FIGURES:
+            out.append(f"{name} = [" + ", ".join(f"{number(runs[v], name, command):g}" for v in asked) + "]")
+
+    lines, command = sim(config, "chain_ramp", "--corner", "tt", "--samples", str(SAMPLES), "--at", "refer=1",
+                         "--at", "vref_pos=" + ",".join(CHAIN_ENDS.values()), schematic=False, misses=True)
+    out += ["", "[chain_pump_offset]", "# offset_mv, the time difference of the two sides with equal inputs over the",
+            "# time gain of a 1 mV step, 40 seeds at the lowest and highest level", f"# {command}",
+            f"samples = {SAMPLES}"]
+    levels, spreads = {}, {}
+    for line in lines:
+        match = LINE.match(line)
+        if not match:
+            sys.exit(f"unparsed line from {command}: {line}")
+        at = dict(item.split("=") for item in match[3].split())
+        if match[2] != "tt" or "vref_pos" not in at:
+            continue
+        position = float(at["vref_pos"])
+        if match[4]:
+            spread = re.search(r"(?:^|, )offset_mv=\S+\(sigma ([0-9.eE+-]+)\)", match[5])
+            if spread:
+                spreads[position] = float(spread[1])
+        else:
+            levels[position] = figures(match[5])
+    for end, position in CHAIN_ENDS.items():
+        if float(position) not in spreads:
+            sys.exit(f"{command} printed no sigma of offset_mv at vref_pos {position}")
+        if float(position) not in levels:
+            sys.exit(f"{command} printed no nominal run at vref_pos {position}")
+        vin = number(levels[float(position)], "next_run", command)
+        out += [f"{end}_vin = {vin:g}", f"{end}_sigma_mv = {spreads[float(position)]:g}"]
+    return out
 
 
 def ramps(kit, config, corner, bench, prefix):
@@ -181,6 +381,12 @@ def stress(path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 benches/model_data.py KIT")
-    main(sys.argv[1])
+    parser = argparse.ArgumentParser(description="write the hand model's device data of one kit")
+    parser.add_argument("kit")
+    parser.add_argument("--only", choices=["logic", "chain"],
+                        help="rerun the logic or the chain sections alone and keep the rest of the data file")
+    args = parser.parse_args()
+    if args.only:
+        main_only(args.kit, args.only)
+    else:
+        main(args.kit)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 
@@ -59,3 +60,18 @@ def fit(length, size, space, margin):
     count = max(1, (length - 2 * margin + space) // (size + space))
     used = count * size + (count - 1) * space
     return count, (length - used) // 2
+
+
+def pad_enclosure(kit, cut, enclosure, metal):
+    """Enclosure (x, y) of a square cut that meets the enclosure rule and the metal's width and area rules.
+
+    Without an enclosure rule (local interconnect over its contact) the pad keeps the cut's width and grows in
+    y alone."""
+    grid = kit.grid
+    least = kit.rule(f"{metal}.area") * 1e6 + 1 if kit.has(f"{metal}.area") else 0
+    if enclosure is None:
+        side = math.ceil(least / cut / (2 * grid)) * 2 * grid
+        return 0, max(0, snap_up((side - cut + 1) // 2, grid))
+    side = max(math.ceil(math.sqrt(least) / (2 * grid)) * 2 * grid, snap_up(kit.nm(f"{metal}.width"), 2 * grid))
+    grow = snap_up(max(kit.nm(enclosure), (side - cut + 1) // 2), grid)
+    return grow, grow

@@ -1,9 +1,18 @@
-import math
 from dataclasses import dataclass, field, replace
 
-from coincidencetiler.geometry import Box, centred, snap_up
+from coincidencetiler.geometry import Box, centred, pad_enclosure
 
 HALVES = ("signal", "reference", "")
+
+# device generators by kind, entered by coincidencetiler.devices as it loads, so that the record imports nothing
+# above the geometry
+GENERATORS = {}
+
+
+def generator(kind):
+    if kind not in GENERATORS:
+        raise ValueError(f"no generator for device kind {kind}")
+    return GENERATORS[kind]
 
 
 @dataclass(frozen=True)
@@ -16,6 +25,9 @@ class Device:
     y: int
     mirror: bool = False
     half: str = ""
+    # the generator's terminals and outline at the origin, kept from the placement
+    terminals: dict = field(default_factory=dict, compare=False, repr=False)
+    outline: Box = field(default=None, compare=False, repr=False)
 
 
 @dataclass(frozen=True)
@@ -66,14 +78,14 @@ class Record:
     axis: int = 0
 
     def device(self, name, kind, params, nets, x, y, mirror=False, half=""):
-        from coincidencetiler.devices import generator
         module = generator(kind)
         missing = set(module.TERMINALS) - set(nets)
         if missing:
             raise ValueError(f"device {name} leaves {', '.join(sorted(missing))} unconnected")
         if any(d.name == name for d in self.devices):
             raise ValueError(f"device {name} is placed twice")
-        placed = Device(name, kind, dict(params), dict(nets), x, y, mirror, half)
+        _, terminals, outline = module.layout(self.kit, params)
+        placed = Device(name, kind, dict(params), dict(nets), x, y, mirror, half, dict(terminals), outline)
         self.devices.append(placed)
         return placed
 
@@ -107,14 +119,10 @@ class Record:
 
     def terminal(self, device, name):
         """Where a placed device's terminal lies, in the cell's coordinates."""
-        from coincidencetiler.devices import generator
-        _, terminals, _ = generator(device.kind).layout(self.kit, device.params)
-        return placed_box(device, terminals[name])
+        return placed_box(device, device.terminals[name])
 
     def outline(self, device):
-        from coincidencetiler.devices import generator
-        _, _, outline = generator(device.kind).layout(self.kit, device.params)
-        return placed_box(device, outline)
+        return placed_box(device, device.outline)
 
     def via_pads(self, via):
         """The metal that a via draws, as (layer, Box), cut first."""
@@ -154,21 +162,6 @@ class Record:
         for d in self.devices:
             found.update(d.nets.values())
         return found
-
-
-def pad_enclosure(kit, cut, enclosure, metal):
-    """Enclosure (x, y) of a square cut that meets the enclosure rule and the metal's width and area rules.
-
-    Without an enclosure rule (local interconnect over its contact) the pad keeps the cut's width and grows in
-    y alone."""
-    grid = kit.grid
-    least = kit.rule(f"{metal}.area") * 1e6 + 1 if kit.has(f"{metal}.area") else 0
-    if enclosure is None:
-        side = math.ceil(least / cut / (2 * grid)) * 2 * grid
-        return 0, max(0, snap_up((side - cut + 1) // 2, grid))
-    side = max(math.ceil(math.sqrt(least) / (2 * grid)) * 2 * grid, snap_up(kit.nm(f"{metal}.width"), 2 * grid))
-    grow = snap_up(max(kit.nm(enclosure), (side - cut + 1) // 2), grid)
-    return grow, grow
 
 
 def rename_device(name):

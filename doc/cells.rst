@@ -415,6 +415,15 @@ The row builder draws the routing at the kit's own widths: metal2 columns wide e
 enclose via2 (0.33 um, 0.2 um), stretched where a track would fall under the metal3 area rule. Single rows keep
 every cell clean for any set of sizes inside the ranges, at the cost of area.
 
+The row builder also draws MIM capacitors, which the pump chain's cells need. A capacitor of the signal half is
+given by its value and its two nets, and each is drawn from the kit's MIM device in one row above the metal3
+tracks, outside the axis band, side by side from the axis outwards and mirrored like every device. Each plate
+runs down in its own metal to a landing row between the tracks and the capacitors, where a via stack takes it to
+metal4, and a metal4 column drops onto the plate's track with a via3. The landings keep the kit's distance from
+every MIM (MIM.i on SG13G2). A gate, plate or source on VSS away from the NMOS rail reaches a VSS track, which a
+metal2 column on the axis feeds from the rail. The pump chain's cells (ct_stage_pair, ct_output_pair and
+ct_sampler_pair) are described with their circuits on the Comparator slice page.
+
 ct_latch_pair
 -------------
 
@@ -519,10 +528,9 @@ within 0.001 mV.
      - near or below 40 fF
 
 The latch misses its share of the offset, its delay and its current on both kits, and signoff/pending lists the
-three misses. With the measured sigma in place of the share (``coincidencetiler model --kit sky130 --param
-latch_sigma_mv=7.87`` and ``--kit sg13g2 --param latch_sigma_mv=7.10``) the hand model gives an offset sigma of
-the slice of 9.35 mV on SKY130 and 7.73 mV on SG13G2, both over the specification's 6 mV, so the operating points
-stand unchanged until the latch is drawn again. Three effects set the figures. While CLK_SMP is low every node of
+three misses. The hand model now takes the measured sigma, delay, input capacitance and current of this cell
+(see the Hand model page), and with them it gives an offset sigma of the slice of 9.40 mV on SKY130 and 7.73 mV
+on SG13G2 (``coincidencetiler model --kit sky130`` and ``--kit sg13g2``), both over the specification's 6 mV. Three effects set the figures. While CLK_SMP is low every node of
 the comparator floats, and when ON rises the sink gates kick the followers' sources and the tail up (to 1.66 V
 and 1.39 V on SKY130 at tt), so at a few uA the comparator needs about 10 ns to settle, and with less current than
 the chosen stacks give it was still settling at the crossing. The mirror load sets the mismatch: 30 instances
@@ -756,7 +764,7 @@ cross-coupled nets cross the axis in the crossover zone as described above.
 The NAND devices are wide because they set the arbiter's time offset, and short because a longer channel slows
 the regeneration. The bench arbiter (benches/arbiter.sp, read by benches/arbiter_decision.py) raises S_IN and
 R_IN in 140 ps a time dt apart into 5 fF a output, and judges the outputs from 1 ns after the first edge, the
-arbiter's share of the 5 ns of latch, flip-flop and arbiter delay. The figures below are from
+arbiter's 1 ns design target for its delay. The figures below are from
 ``signoff sim`` of that bench on the extracted cell (Magic, capacitance only) at tt and ss_cold, with dt of 1 ps
 to 1 ns in both signs. The right output won at every dt, and D and DB were never high together nor above
 10 % of VDD while both inputs were low.
@@ -845,6 +853,9 @@ chosen point (see the Hand model page).
        from 0.325 um to 3.985 um, many of them odd multiples of 5 nm
    * - ct_mim_pair_r1, _r3 to _r11
      - ct_mim_pair with 2 to 8 units a side of 22.97 fF to 56.08 fF, each plate over 3 um wide
+   * - ct_stage_pair, ct_output_pair and ct_sampler_pair with _smallest, _largest and _odd
+     - each device at 0.42 um by 0.15 um and each capacitor at 2.65 fF; each device at 10 um by 4 um with
+       200 fF, 400 fF (Cout and boost) and 2 pF (hold); and sizes that are odd multiples of 5 nm
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -872,3 +883,6 @@ chosen point (see the Hand model page).
        strip in a 0.14 um neck (M1.a)
    * - ct_pump_pair_stage, ct_pump_pair_output, ct_pump_pair_output_small
      - ct_pump_pair with a diode of 4 um by 2 um and a switch of 1 um by 0.5 um, at 48 fF, 96 fF and 64 fF
+   * - ct_stage_pair, ct_output_pair and ct_sampler_pair with _smallest, _largest and _odd
+     - each device at 0.3 um by 0.13 um and each capacitor at 2.15 fF; each device at 10 um by 4 um with
+       200 fF, 400 fF (Cout and boost) and 2 pF (hold); and sizes that are odd multiples of 5 nm

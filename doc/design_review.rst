@@ -16,8 +16,9 @@ ct_latch_pair, ct_enable_pair, ct_clock_gate_pair and ct_arbiter, drawn from the
 SG13G2, each with variants at the ends of its ranges. DRC, LVS and extraction pass for every cell and variant in
 ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``, which also run the benches latch,
 enable, clock_gate and arbiter on the extracted primitives. The hand model and its benches choose an operating
-point per kit. No slice, sampler, half-symmetry or row check, or fault exists yet, so most findings are not
-covered yet.
+point per kit. On SG13G2 the pump chain of that point is drawn (ct_stage_pair, ct_output_pair and
+ct_sampler_pair), and its benches run on the extracted cells. No slice, half-symmetry or row check, or fault
+exists yet, so most findings are not covered yet.
 
 Findings
 --------
@@ -301,8 +302,12 @@ Findings
        and its first diode, and it is open while CLK_SMP is low. The kickback
        and energy benches report the current taken while tracking, at ff_cold
        and at the top of the range.
-     - Not covered yet. The sampler pair and its series gate are not drawn. The
-       kickback and energy benches, run on the extracted slice, will cover it.
+     - Partly covered on SG13G2. The drawn chain starts from the held voltage,
+       so node 1 is reset to the hold node itself and the first diode has no
+       voltage across it while tracking; no series gate is needed for that
+       start. The row chain_reset holds every node within 0.5 mV of the input
+       after 20 ns. The kickback and energy benches, run on the extracted
+       slice, will report the current taken while tracking.
    * - R17
      - At 10 MS/s CLK_SMP is high for 80 ns. A slice that decides at 90 ns at
        ss_cold passes decision_time, which is measured with CLK_SMP high for
@@ -314,9 +319,12 @@ Findings
        against 80 ns less the latch, flip-flop and arbiter delays and a stated
        margin, and prints it beside the specification's limit of 100 ns.
      - Partly covered. The hand model closes the decision time against 80 ns
-       less 5 ns of logic and a 10 ns margin, and prints it beside the
-       specification's 100 ns. The decision_time, energy and
-       decision_short_reset rows will hold it on the slice.
+       less the latch, flip-flop and arbiter delays measured at ss_cold on the
+       extracted primitives and a 10 ns margin, and prints it beside the
+       specification's 100 ns. On SG13G2 the row chain_crossing_low holds the
+       extracted chain's crossing at the lowest level to that budget (54.0 ns)
+       at every corner. The decision_time, energy and decision_short_reset
+       rows will hold it on the slice.
    * - R18
      - The bench pump_reset resets one 14 fF node toward an ideal source. With
        a switch across each stage, five switches lie in series between RAMP and
@@ -328,9 +336,12 @@ Findings
        sampler and hold capacitor, from the node voltages that an underrange
        and an overrange conversion leave. After 20 ns every node and RAMP must
        be within 0.5 mV of its start.
-     - Not covered yet. The bench pump_reset has been run on one stage only.
-       The decision_short_reset row, run on the whole extracted chain of the
-       slice, will cover it.
+     - Covered on SG13G2 by the row chain_reset: the extracted chain of seven
+       stages with its sampler and output, reset as a star of switches to the
+       hold node, from an underrange (0 V) and an overrange (0.7 V)
+       conversion towards either end of the range, at all five corners. Not
+       covered on SKY130 yet. The decision_short_reset row will hold it on the
+       slice.
    * - R19
      - The specification's fast corners put VDD at 1.98 V on SKY130, above the
        1.95 V that the kit documents for its 1.8 V devices. Every clock driver
@@ -379,13 +390,17 @@ Findings
        steps, and the least time gain over the range holds the ramp_gain row.
        The threshold search starts from the ramp difference at the first trip,
        which stays valid on a clock edge, and settles on the decisions.
-     - Not covered yet. The project's pump_ramp runs show it: the ramp moves
-       with each edge through the output diode's gate, and the least time gain
-       without a filter is 0.26 ps/mV on SKY130 and 0.09 ps/mV on SG13G2. The
-       hand model chooses a filter of 50 kohm and 40 fF before the latch, and
-       with it the chosen SG13G2 point gives 15.9 ps/mV at its least in the
-       pump_point runs. The SKY130 filter has not been simulated. The ramp
-       bench of the slice and its ramp_gain row will hold it.
+     - Partly covered on SG13G2. The project's pump_ramp runs show it: the
+       ramp moves with each edge through the output diode's gate, and the
+       least time gain without a filter is 0.26 ps/mV on SKY130 and 0.09
+       ps/mV on SG13G2. The hand model chooses a filter of 50 kohm and 40 fF
+       before the latch. On SG13G2 it is drawn as a transmission gate into
+       40 fF in ct_output_pair, and the row chain_time_gain holds the
+       extracted chain's least time gain inside the clock step of the
+       crossing at the 32 levels and all five corners against 2 ps/mV; the
+       sign-off run gave 7.11 ps/mV at its least (ff_cold, highest level).
+       The SKY130 filter has not been simulated. The ramp bench of the slice
+       and its ramp_gain row will hold it.
    * - R22
      - Started from VSS on SG13G2 at tt, the pump nodes fell to -0.46 to -0.55
        V in the first period and refilled from VSS through the reset devices
@@ -395,9 +410,14 @@ Findings
      - The input range begins above the point where the input still moves the
        crossing by the least time gain at every corner, or the start keeps the
        nodes from falling below VSS.
-     - Not covered yet. The hand model will set the bottom of the input range
-       together with the start and the stage choice, and the ramp_gain row will
-       hold it at every corner.
+     - Not covered yet. The SG13G2 chain now starts from the held voltage,
+       and its crossing still moves with the input at every level and corner
+       (row chain_time_gain). Node 1 still swings 0.65 V below VSS at the
+       lowest level at ff_cold in the chain_stress runs, and the signal hold
+       node falls to -0.17 V by the end of a conversion at tt and 0.1 V
+       (chain_ramp run at tt, lowest level). The hand model will set the
+       bottom of the input range together with the start and the stage
+       choice, and the ramp_gain row will hold it at every corner.
    * - R23
      - Through the capacitance of the output diode the ramp drops about 40 mV
        at each falling edge of the phase that drives that diode. On SG13G2, 41
@@ -421,8 +441,13 @@ Findings
        rating and the VDD of the corner (R19).
      - Not covered yet. The pump nodes of the pump_ramp runs on the schematic
        reach 3.4 V to 3.7 V on SG13G2 and 5.5 V to 6.0 V on SKY130 at ff_cold
-       over 200 ns, with 1.5 V and 2.9 V across a blocking diode. The stress row on the extracted slice will
-       hold it.
+       over 200 ns, with 1.5 V and 2.9 V across a blocking diode. On SG13G2
+       the row chain_stress holds the extracted chain, its sampler and its
+       clock gate at ff_cold and ff_hot, during a conversion and the reset
+       that follows. It gave a ratio of 1.184 at ff_cold, 1.95 V from gate to
+       source of stage 1's upper reset switch, and stays open in the pending
+       list with its attempts on the Comparator slice page. The stress row on
+       the extracted slice will hold it.
    * - R25
      - Started from the held input with an ideal reset, the ramp moved 0.6 to
        0.94 V per volt of input at its crossing, three times as much as from

@@ -106,10 +106,22 @@ Device data
 -----------
 
 The model reads coincidencetiler/model/data/KIT.toml, which
-``.venv/bin/python benches/model_data.py KIT`` writes from four benches run through
+``.venv/bin/python benches/model_data.py KIT`` writes. Four benches run through
 ``signoff sim`` on the schematic of the stage cell ct_pump_pair_stage (and of
-ct_pump_pair for the drop table of the default size). Each section of the file
-names the command behind it.
+ct_pump_pair for the drop table of the default size), and three run without
+``--schematic``, so on the extracted latch, enable flip-flop and arbiter cells.
+On SG13G2 the chain_ramp bench runs without ``--schematic`` as well, on the
+extracted chain of the drawn point (see Operating point). Each section of the
+file names the command behind it.
+``.venv/bin/python benches/model_data.py KIT --only logic`` reruns the latch,
+flip-flop and arbiter benches alone, and ``.venv/bin/python benches/model_data.py
+sg13g2 --only chain`` the chain alone. Both keep every other line of the file.
+
+The diode_spread, node_cap and cap_spread benches still run on
+ct_pump_pair_stage, whose single switch of 1 um by 0.5 um and 48 fF capacitor
+differ from the drawn stage ct_stage_pair. The drop table and the spread of the
+diode hold for the drawn stage, which has the same 4 um by 2 um diode, but its
+C_s and the spread of its 96 fF capacitor pair are taken from the older cell.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +146,22 @@ names the command behind it.
        ct_pump_pair_output, ideal 200 MHz clocks, from an ideal input, over VIN
        at tt, ss_cold and ff_cold; 40 seeds at both ends of the range
      - the check of the model, the pump offset, the stress beside the model's
+   * - chain_ramp (SG13G2)
+     - the extracted chain of the drawn point from its sampler to the latch input,
+       over VIN at tt, ss_cold and ff_cold; 40 seeds at both ends of the range
+     - the rows marked ngspice of the SG13G2 operating point
+   * - latch
+     - ct_latch_pair, both ramps at the ramp's slope near VDD at ss_cold at
+       every corner; trip point above VDD, delay to TRIP, input capacitance,
+       current a side before the trip; 40 seeds of the trip points at tt
+     - the decision-time budget, the load at the latch input, the energy, the
+       latches' share of the offset
+   * - enable
+     - ct_enable_pair, clock to output and clear to output, five corners
+     - the decision-time budget
+   * - arbiter
+     - ct_arbiter, delay with the inputs 20 ps apart either way, five corners
+     - the decision-time budget
 
 
 The measured figures that the model uses, from the device data of both kits:
@@ -273,17 +301,17 @@ SKY130 and 5.5 to 10 mV/ps on SG13G2 in ngspice. The least time gain is then
 0.26 ps/mV and 0.09 ps/mV, the case of the design review's finding R21. The step
 model leaves that gate coupling out, so it reads the unfiltered gain 7 to 12
 times higher on SKY130 and 22 to 55 times on SG13G2 (a third miss of the pending
-list), and both kits' operating points put a 50 kohm resistor and a
-40 fF capacitor between Cout and the latch input, whose time constant of 1.3 ns
-to 1.4 ns sets the slope inside a step. With that filter the chosen SG13G2 point
-gives 15.9 ps/mV at its least in ngspice (below), where the step model gives
-12.8 ps/mV. No SKY130 filter has been simulated.
+list), and both kits' operating points put a filter between Cout and the latch
+input. The step model takes it as a 50 kohm resistor into 40 fF, whose time
+constant of 1.3 ns to 1.4 ns sets the slope inside a step. On SG13G2 that
+resistor stands for the drawn filter of ct_output_pair, a transmission gate of
+0.3 um by 1 um devices held on. No SKY130 filter has been simulated.
 
 One transient of pump_ramp at tt (two six-stage pumps, 200 ns, 50 ps step)
 took 1.2 s to 1.6 s of ngspice analysis time on SKY130 and 2.2 s to 3.4 s on
-SG13G2, and one of pump_point (seven stages and the filter) 3.1 s to 4.3 s, from
-the ``Total analysis time`` of each run log as the device data record it, with
-other runs on the same two cores.
+SG13G2, from the ``Total analysis time`` of each run log as the device data
+record it, with other runs on the same two cores. One extracted chain_ramp run
+takes about 10 s.
 
 Budgets
 -------
@@ -291,20 +319,22 @@ Budgets
 The operating point closes, at once and each with its margin:
 
 - the decision time at the lowest level at ss_cold with low passives, with the
-  hold capacitor and the filter, against 80 ns less 5 ns of latch, flip-flop and
-  arbiter delay and a 10 ns margin (65 ns), and printed beside the
-  specification's 100 ns;
+  hold capacitor, the filter and the latch's input capacitance, against the
+  80 ns that CLK_SMP is high less the latch delay, the flip-flop's clear to
+  output and the arbiter's delay, each measured at ss_cold, and less a 10 ns
+  margin, printed beside the specification's 100 ns;
 - the pump offset, and the offset of the slice as the root sum of the pumps,
-  the latches' target at the ramp (referred one for one, since the held start
-  moves the ramp with its input) and 2 ps of skew and arbiter mismatch at the
-  least time gain;
+  the latches' measured trip spread at the ramp (referred one for one, since
+  the held start moves the ramp with its input) and 2 ps of skew and arbiter
+  mismatch at the least time gain;
 - the least time gain inside a clock step over the range and every corner,
-  against the floor that 2 ps sets over what the offset target leaves for
-  timing;
+  against the fixed floor of 2 ps/mV, 2 ps of skew and arbiter over a timing
+  share of 1 mV;
 - the energy per conversion at 200 MHz at tt and ff_cold over the range: the
   clock drivers from the step model, the plates of the pump capacitors on the
-  clock side (12 % of C, charged once a period), 2 uA of latch current a side
-  for the 80 ns, the charge from VIN and VREF, and the logic;
+  clock side (12 % of C, charged once a period), the latch current a side
+  measured at the corner for the 80 ns, the charge from VIN and VREF, and the
+  logic;
 - the stress at ff_cold and ff_hot against the larger of the kit's rating
   (1.95 V on SKY130, 1.65 V on SG13G2) and the corner's VDD: the reverse
   voltage across a stage, which the diode sees from gate to source, and the
@@ -317,16 +347,152 @@ The operating point closes, at once and each with its margin:
   the slice's offset sigma (``model.linearity``, endpoint fit, 100,000 draws,
   seed 1), against 0.99 on SKY130 and 0.98 on SG13G2.
 
-The latch, flip-flop and arbiter figures (5 ns, 2 ps, the latch targets and
-2 uA) are targets for those blocks, which are not drawn yet.
+The floor of the time gain was once 2 ps over the share of the offset target
+that the pumps and latches left for timing. That share is negative on both
+kits, so the floor was infinite (the design review's finding R34). The offset
+rows still hold the root sum of every share.
+
+The latch, flip-flop and arbiter figures are measured on the extracted cells
+at every corner, and only the 2 ps of skew and arbiter mismatch and the logic
+energy (0.5 pJ on SKY130, 0.3 pJ on SG13G2) remain targets. The latch bench
+drives both ramps at the ramp's own slope near VDD at ss_cold at every corner
+(18 mV/ns on SKY130, 5 mV/ns on SG13G2), so the latch delay holds the time
+that the ramp takes from VDD to the trip point at that slope. The input
+capacitance is the charge that each ramp gives its latch input while it rises
+from 100 mV to 20 mV below VDD, over those 80 mV, and the step model adds it
+to the filter capacitor at the same corner. The current is the supply current
+a side while the comparator waits for the ramp. The arbiter delay is the
+slower of its two runs with the inputs 20 ps apart.
+
+.. list-table:: SKY130, extracted cells (``signoff sim signoff/sky130.toml latch``, ``enable`` and ``arbiter --at dt=20p,-20p``, each with ``--corner CORNER``)
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - trip point above VDD (mV)
+     - latch delay (ns)
+     - latch input (fF)
+     - latch current a side (uA)
+     - clock to output (ns)
+     - clear to output (ns)
+     - arbiter delay (ns)
+   * - tt
+     - 201.2
+     - 11.47
+     - 47.96
+     - 9.17
+     - 0.405
+     - 0.089
+     - 0.492
+   * - ss_cold
+     - 294.6
+     - 16.78
+     - 40.59
+     - 8.70
+     - 0.617
+     - 0.099
+     - 0.823
+   * - ss_hot
+     - 334.5
+     - 18.96
+     - 20.66
+     - 6.32
+     - 0.554
+     - 0.123
+     - 0.694
+   * - ff_cold
+     - 137.8
+     - 7.89
+     - 10.48
+     - 19.39
+     - 0.297
+     - 0.069
+     - 0.361
+   * - ff_hot
+     - 186.3
+     - 10.59
+     - 41.52
+     - 11.20
+     - 0.309
+     - 0.084
+     - 0.368
+
+.. list-table:: SG13G2, extracted cells (``signoff sim signoff/sg13g2.toml latch``, ``enable`` and ``arbiter --at dt=20p,-20p``, each with ``--corner CORNER``)
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - trip point above VDD (mV)
+     - latch delay (ns)
+     - latch input (fF)
+     - latch current a side (uA)
+     - clock to output (ns)
+     - clear to output (ns)
+     - arbiter delay (ns)
+   * - tt
+     - 66.4
+     - 13.51
+     - 10.79
+     - 9.75
+     - 0.315
+     - 0.076
+     - 0.435
+   * - ss_cold
+     - 73.8
+     - 15.05
+     - 10.66
+     - 7.66
+     - 0.486
+     - 0.106
+     - 0.821
+   * - ss_hot
+     - 102.9
+     - 20.94
+     - 20.39
+     - 4.89
+     - 0.492
+     - 0.109
+     - 0.730
+   * - ff_cold
+     - 46.7
+     - 9.51
+     - 10.09
+     - 18.14
+     - 0.215
+     - 0.059
+     - 0.275
+   * - ff_hot
+     - 78.1
+     - 15.84
+     - 12.62
+     - 10.01
+     - 0.235
+     - 0.064
+     - 0.293
+
+The trip points of the two latches differ by a sigma of 7.87 mV on SKY130 and
+7.10 mV on SG13G2 over the 40 seeds of the latch_trip_sigma row at tt
+(``signoff sim signoff/KIT.toml latch --corner tt``), the figures of the last
+sign-off runs. At ss_cold the measured delays leave 52.3 ns of the 80 ns for
+the crossing on SKY130 and 54.0 ns on SG13G2, where the earlier target of 5 ns
+of latch, flip-flop and arbiter delay left 65 ns. The latch's delay is almost
+all of the measured one, 16.78 ns of 17.70 ns on SKY130 and 15.05 ns of
+15.98 ns on SG13G2.
 
 Operating point
 ---------------
 
-Neither kit has a point that closes every budget. The tables give the best point
-found, from ``coincidencetiler model --kit sky130`` and ``--kit sg13g2``. Both
-start the pumps from the held voltage with a switch across each stage, both
-phases low until the first edge, and the filter above.
+Neither kit has a point that closes every budget. The SKY130 point is the best
+found with the earlier targets (5 ns of delay, a latch share of 2.0 mV, 2 uA a
+side), and it was not changed for the measured figures. The SG13G2 point is the
+drawn chain: seven ct_stage_pair cells, ct_output_pair and ct_sampler_pair on
+each side, with the phases from ct_clock_gate_pair. Its stage capacitor is
+96 fF, because the extracted chain did not cross VDD at ss_cold within 80 ns
+with 48 fF. Each stage has two reset switches in series from its node to the
+hold node. Both points are evaluated with the measured figures above by
+``coincidencetiler model --kit sky130`` and ``--kit sg13g2``. Both start the
+pumps from the held voltage, with both phases low until the first edge, and
+both have the filter above.
 
 .. list-table:: Chosen points
    :header-rows: 1
@@ -340,19 +506,20 @@ phases low until the first edge, and the filter above.
      - plain NMOS diode, body on VSS
    * - N, C, Cout
      - 6, 48 fF, 96 fF
-     - 7, 48 fF, 64 fF
+     - 7, 96 fF, 64 fF
    * - diode, switch
-     - 2 um by 1 um, 1 um by 0.5 um
-     - 4 um by 2 um, 1 um by 0.5 um
+     - 2 um by 1 um, one switch of 1 um by 0.5 um across each stage
+     - 4 um by 2 um, two switches of 1 um by 0.13 um in series to the hold node
    * - hold capacitor, filter
      - 1 pF a side, 50 kohm into 40 fF
-     - 1 pF a side, 50 kohm into 40 fF
+     - 1 pF a side, a transmission gate of 0.3 um by 1 um devices into 40 fF,
+       taken as 50 kohm
    * - input range, LSB
      - 0.3 V to 1.1 V, 25.8 mV
      - 0.1 V to 0.6 V, 16.1 mV
-   * - latch target at the ramp
-     - 2.0 mV
-     - 1.0 mV
+   * - latch, flip-flop and arbiter
+     - ct_latch_pair, ct_enable_pair and ct_arbiter as drawn
+     - ct_latch_pair, ct_enable_pair and ct_arbiter as drawn
 
 .. list-table:: Budgets of the chosen points (step model; limit in brackets)
    :header-rows: 1
@@ -362,97 +529,158 @@ phases low until the first edge, and the filter above.
      - SKY130
      - SG13G2
    * - decision time, lowest level, ss_cold
-     - 49.4 ns (65 ns), met
-     - 61.8 ns (65 ns), met; 65.4 ns in ngspice, 0.4 ns over
+     - 65.2 ns (52.3 ns), 12.9 ns over
+     - 31.0 ns (54.0 ns), met; 38.4 ns in the extracted chain, met
    * - pump offset sigma, worst level
-     - 5.05 mV (4.5 mV), 0.55 mV over
-     - 3.05 mV (3.0 mV), 0.05 mV over
+     - 5.14 mV (4.5 mV), 0.64 mV over
+     - 2.51 mV (3.0 mV), met; 2.18 mV in the extracted chain, met
    * - offset sigma of the slice
-     - 5.43 mV (4.5 mV), 0.93 mV over, under the specification's 6 mV
-     - 3.22 mV (3.0 mV), 0.22 mV over
+     - 9.40 mV (4.5 mV), 4.90 mV over, and over the specification's 6 mV
+     - 9.22 mV (3.0 mV), 6.22 mV over, and over the specification's 6 mV
    * - least time gain inside a clock step
-     - 8.0 ps/mV, no floor left
-     - 12.8 ps/mV, no floor left
+     - 11.9 ps/mV (2 ps/mV), met
+     - 8.68 ps/mV (2 ps/mV), met; 7.11 ps/mV in the extracted chain
    * - energy per conversion, ff_cold, lowest level
-     - 11.4 pJ (8 pJ), 3.4 pJ over, under the specification's 15 pJ
-     - 6.8 pJ (5 pJ), 1.8 pJ over (the model reads SG13G2 energy high)
+     - 18.2 pJ (8 pJ), 10.2 pJ over, and over the specification's 15 pJ
+     - 11.4 pJ (5 pJ), 6.4 pJ over; 17.4 pJ with the extracted chain, over the
+       specification's 15 pJ
    * - reverse voltage across a diode, ff_cold
      - 2.85 V (1.98 V), 0.87 V over
-     - 1.59 V (1.65 V), met
-   * - switch gate to drain with its gate on VSS, ff_cold
-     - 3.51 V (1.98 V), 1.53 V over
-     - 2.07 V (1.65 V), 0.42 V over
+     - 1.87 V (1.65 V), 0.22 V over
+   * - switch gate to drain with its gate on VSS, worse of ff_cold and ff_hot
+     - 3.55 V at ff_hot (1.98 V), 1.57 V over
+     - 2.25 V at ff_cold (1.65 V), 0.60 V over
    * - hold droop, tt
-     - 84 mV (200 mV), met
-     - 128 mV (125 mV), 3 mV over
+     - 106 mV (200 mV), met
+     - 115 mV (125 mV), met; 142 mV in the extracted chain, 17 mV over
    * - slice area, pumps and capacitors
      - 1975 um2 (2200 um2), met
-     - 3277 um2 (2200 um2), 1077 um2 over
+     - 7812 um2 (2200 um2), 5612 um2 over, the drawn stage, output and
+       sampler cells
    * - chance that both arrays meet DNL and INL
-     - 0.944 (0.99)
-     - 0.972 (0.98)
+     - 0.030 (0.99)
+     - below 0.001 (0.98)
 
-On SKY130 the plain diode with its body on VSS cannot meet the offset target
-at any size tried: its drop grows by 0.13 V to 0.17 V for every volt of source
-voltage, which pulls V_S down and the referral factor (VDD - VIN) / (V_S - VIN)
-up. The isolated p-well removes that and brings the pumps near their share. The
-energy and the stress then stay over, and diodes of 3 um by 1.5 um that bring
-the slice under its target (attempts 5 and 10) take 17 pJ to 20 pJ. Every diode
-blocks nearly two clock steps less its drop, 2.4 V to 3.0 V at the fast corners,
-and a switch whose gate sits at VSS sees the highest node, so the stage needs
-either clocks of reduced swing or switch gates that follow their stage. On
-SG13G2 seven stages bring the decision time to within 0.4 ns of its budget, the
-diode blocks within 1.65 V, and with a 1 mV latch the slice comes within 0.22 mV
-of its target. The switch gate,
-the droop, the area and the energy stay over, and the SG13G2 energy of the model
-reads high (see the check above). Both kits'
+The measured slice primitives move every budget that they enter, and the
+latch now sets most of the SKY130 misses. Its input capacitance at ss_cold,
+40.6 fF, adds to the 40 fF filter capacitor and slows the ramp, so at ss_cold
+and the lowest level the crossing moves from 49.4 ns to 65.2 ns, against a
+budget that the latch delay has cut to 52.3 ns. The larger filter load raises
+the least time gain from 8.0 ps/mV to 11.9 ps/mV. The trip spread, 7.87 mV on
+SKY130 and 7.10 mV on SG13G2, exceeds the whole offset target on each kit and
+takes the slice over the specification's 6 mV. The latch current at ff_cold,
+19.4 uA and 18.1 uA a side against the 2 uA target, takes 6.1 pJ and 3.8 pJ of
+the energy, and SKY130 goes over the specification's 15 pJ. The hold droop on
+SKY130 grows from 84 mV to 106 mV with the longer conversion, and the switch
+gate's worst case moves to ff_hot.
+
+On SG13G2 the 96 fF stage capacitor doubles the charge of each step, so the
+crossing comes early enough for the decision time, and the larger steps raise
+the reverse voltage across a diode above 1.65 V at ff_cold. The row of the
+switch gate assumes a gate held at VSS, whereas the upper switch of
+ct_stage_pair keeps its gate at VDD while the pump runs, so that row overstates
+the drawn stage. The chain_stress row of the sign-off configuration judges the
+drawn devices. The area row counts the drawn cells, and the sampler cell alone
+takes 4177 um2.
+
+On SKY130 the plain diode with its body on VSS cannot meet the pumps' share of
+the offset at any size tried: its drop grows by 0.13 V to 0.17 V for every
+volt of source voltage, which pulls V_S down and the referral factor
+(VDD - VIN) / (V_S - VIN) up. The isolated p-well removes that and brings the
+pumps near their share. The energy and the stress then stay over, and diodes
+of 3 um by 1.5 um, which brought the slice under its target with the earlier
+2 mV latch share (attempts 5 and 10), take 17 pJ to 20 pJ. Every diode blocks
+nearly two clock steps less its drop, 2.4 V to 3.0 V at the fast corners, and a
+switch whose gate sits at VSS sees the highest node, so the stage needs either
+clocks of reduced swing or switch gates that follow their stage. Both kits'
 switches need a gate that follows the lower node of their stage while the pump
 runs and rises above the held voltage while it resets. That is the stage of the
-slice primitives. The time-gain floor is not met on either kit only because the
-offset target leaves nothing for the timing share. The SKY130 isolated p-well and
-the filter are not drawn, and neither the isolated p-well nor the SKY130 filter
-has been simulated.
+slice primitives. The SKY130 isolated p-well and the filter are not drawn, and
+neither the isolated p-well nor the SKY130 filter has been simulated.
 
-The chosen SG13G2 point was run in ngspice as well. pump_point chains seven
-stage cells and the output cell ct_pump_pair_output_small (64 fF) on each side,
-with an rhigh resistor of about 50 kohm (0.5 um by 17 um) and a 40 fF cap_cmim
-at each latch input, ideal clocks and an ideal input, and its figures are read
-at the latch input. The device data hold it under the ``point_`` sections, and the
-table prints it in the rows marked ngspice.
+The drawn SG13G2 point was run as the extracted chain. The chain_ramp bench
+converts from the sampler to the latch input with the drawn clock gate, and each
+enable falls 10 ns after its latch input crosses VDD, which stands for the latch
+and flip-flop delays. It has no latch, so its latch input lacks the latch's
+input capacitance. The device data hold it under the ``chain_`` sections, and
+``coincidencetiler model --kit sg13g2`` prints it in the rows marked ngspice.
+The table sets the chain's figures beside the model's from that command.
 
-.. list-table:: Chosen SG13G2 point, step model (--param hold=1, a hold that does not droop) against ngspice
+.. list-table:: Drawn SG13G2 point, step model against the extracted chain
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 36
 
    * - Figure
      - step model
-     - ngspice (pump_point)
-   * - crossing at tt, VIN 0.1 V to 0.6 V
-     - 40.0 ns to 17.3 ns
-     - 41.0 ns to 16.9 ns
+     - extracted chain
+     - chain run
    * - crossing at ss_cold, VIN 0.1 V
-     - 61.6 ns
-     - 65.4 ns
-   * - pump offset sigma at 0.1 V and 0.6 V, tt
-     - 3.05 mV at the worst level
-     - 2.75 mV and 2.47 mV (40 seeds)
-   * - least time gain inside a clock step, least over the corners run
-     - 12.8 ps/mV (five corners)
-     - 15.9 ps/mV (tt, ss_cold and ff_cold)
-   * - clock energy of both pumps to the crossing, ff_cold, 0.1 V
-     - 4.93 pJ
-     - 3.39 pJ
+     - 31.0 ns
+     - 38.4 ns
+     - ``signoff sim signoff/sg13g2.toml chain_ramp --corner ss_cold --samples 0 --at vref_pos=0 --at vin_conv=0.1,0.2,0.3,0.4,0.5,0.6``
+   * - crossing at tt, VIN 0.1 V to 0.6 V
+     - 23.6 ns to 11.4 ns
+     - 27.8 ns to 12.8 ns
+     - the same with ``--corner tt``
+   * - pump offset sigma, tt, 40 seeds
+     - 2.51 mV at the worst level
+     - 1.96 mV at 0.1 V and 2.18 mV at 0.6 V, each seed referred by its own
+       time gain
+     - ``signoff sim signoff/sg13g2.toml chain_ramp --corner tt --samples 40 --at refer=1 --at vref_pos=0,1``
+   * - least time gain inside a clock step
+     - 8.68 ps/mV (ff_hot, 0.5 V, five corners)
+     - 7.11 ps/mV (ff_cold, 0.6 V, tt, ss_cold and ff_cold)
+     - the ramp runs at the three corners
+   * - energy per conversion, ff_cold, VIN 0.1 V, without the latches and logic
+     - 7.26 pJ (clocks 5.93, plates 1.31, inputs 0.02)
+     - 13.26 pJ (pumps, clock gate and sampler)
+     - the same with ``--corner ff_cold``
+   * - hold droop at the crossing, tt
+     - 115 mV (0.3 V)
+     - 142 mV (0.1 V)
+     - the tt ramp runs
 
-At ss_cold and the lowest level the model is 6 % early, and ngspice misses the
-65 ns budget by 0.4 ns, before the hold capacitor's droop and the latch's own
-delay are added. That row of the table fails on ngspice's figure.
+The bench runs each seed twice, first with the reference side 1 mV higher and
+then with both inputs equal, and its offset_mv is the time difference of the
+second run over that seed's own time gain, the difference of its two runs over
+1 mV (19.8 ps/mV to 21.3 ps/mV at 0.1 V and 13.2 ps/mV to 16.0 ps/mV at 0.6 V).
+A first form of the bench divided by the first run's time difference alone,
+which holds the seed's offset as well, and printed 4.17 mV and 5.88 mV; that
+was an error of the bench, and the figures above come from the corrected one.
+The model reads 15 % high against the chain, which is within the 7 % to 20 %
+that it read against the drawn pumps.
+
+The other figures differ by more than 15 %. The chain carries the extracted
+wiring and the junctions of every node, the boost of the sampler and the real
+clock drivers, and the model does not. Its C_s comes from the node_cap bench on
+ct_pump_pair_stage, which has one switch and no extracted wiring, so the
+model's steps are larger and it crosses 19 % early at ss_cold and the lowest
+level. The hold capacitor of the chain droops 24 % more. The model counts only
+the charge that the pumps draw from it, while the chain's hold node also
+carries the sampler's switches and boost, and the lower input slows the chain
+further. The model's least time gain is 22 % higher than the chain's. The
+50 kohm that stands for the drawn transmission gate is an estimate, and the
+gate's resistance moves with the ramp's voltage. The chain's energy is 1.8
+times the model's clocks, plates and inputs. It includes the clock gate's own
+switching, the sampler and boost logic and the charge on the extracted phase
+lines, none of which the model counts, so the model's energy row reads low for
+the drawn point.
+
+An earlier form of the chain did not reach an operating point at ff_cold and
+0.6 V; the drawn one does, and the ff_cold runs cover the whole range. In the
+last sign-off run 131 of the 240 chain_ramp runs reached their operating point
+only through ngspice's transient fallback after source stepping failed, as the
+run notes. Each run then holds CLK_SMP low for 24 ns, so that every node is
+reset to the tracked input, and the figures are taken after CLK_SMP rises.
 
 Attempts
 --------
 
 Each attempt is one run of ``coincidencetiler model`` with the options given,
 from the same device data. The figures are the step model's, at the worst level
-and corner of each budget.
+and corner of each budget. The attempts were run with the earlier targets for
+the latch, flip-flop and arbiter and without the latch's input capacitance, and
+have not been run again with the measured figures.
 
 .. list-table:: SKY130
    :header-rows: 1

@@ -113,11 +113,25 @@ def test_crossing_net_without_its_partner_is_refused(sky130):
         pair(sky130, "ct_try", ["S_Y", "R_Y", "VDD", "VSS"], {}, fets)
 
 
-def test_pfet_terminal_on_vss_is_refused(sky130):
+def test_vss_off_the_rail_without_nmos_is_refused(sky130):
+    from coincidencetiler.primitives.logic import Fet, pair
+    ports = ["S_Y", "S_A", "R_Y", "R_A", "VDD", "VSS"]
+    fets = [Fet("SP", "pfet", 0.42, 0.15, "S_Y", "S_A", "VSS")]
+    with pytest.raises(ValueError, match="SP has its s on VSS, which has no track"):
+        pair(sky130, "ct_try", ports, {}, fets)
+    fets = [Fet("SP", "pfet", 0.42, 0.15, "S_Y", "VSS", "VDD")]
+    with pytest.raises(ValueError, match="SP has its gate on VSS, which has no track"):
+        pair(sky130, "ct_try", ports, {}, fets)
+
+
+def test_pfet_terminal_on_vss_reaches_the_vss_track(sky130):
     from coincidencetiler.primitives.logic import Fet, pair
     fets = [Fet("SN", "nfet", 0.42, 0.15, "S_Y", "S_A", "VSS"), Fet("SP", "pfet", 0.42, 0.15, "S_Y", "S_A", "VSS")]
-    with pytest.raises(ValueError, match="SP has its s on VSS, which has no track"):
-        pair(sky130, "ct_try", ["S_Y", "S_A", "R_Y", "R_A", "VDD", "VSS"], {}, fets)
+    record = pair(sky130, "ct_try", ["S_Y", "S_A", "R_Y", "R_A", "VDD", "VSS"], {}, fets)
+    assert differences(record) == []
+    track = [w.box for w in record.wires if w.net == "VSS" and w.layer == "metal3"]
+    assert len(track) == 1 and track[0].mirrored(0) == track[0]
+    assert sum(1 for v in record.vias if v.net == "VSS" and v.cut == "via2") == 3
 
 
 @pytest.mark.parametrize("kit, args, message", [

@@ -210,6 +210,134 @@ def test_model_table_of_each_kit(kit):
     assert "ngspice" in text
 
 
+# latch, flip-flop and arbiter figures
+
+def logic_data(**changes):
+    """Device data holding the logic sections alone, every corner alike, with changes at tt."""
+    corner = {"trip_mv": 70.0, "latch_delay_ns": 12.0, "cin_ff": 11.0, "latch_current_ua": 8.0,
+              "enable_clk_q_ns": 0.4, "enable_clear_ns": 0.1, "arbiter_delay_ns": 0.8,
+              "latch_command": "signoff sim signoff/sg13g2.toml latch --corner tt",
+              "enable_command": "signoff sim signoff/sg13g2.toml enable --corner tt",
+              "arbiter_command": "signoff sim signoff/sg13g2.toml arbiter --corner tt --at dt=20p,-20p"}
+    tables = {name: dict(corner) for name in point.CORNERS}
+    tables["tt"].update(changes)
+    return {"logic": tables, "logic_spread": {"trip_sigma_mv": 7.1, "samples": 40,
+                                              "command": "signoff sim signoff/sg13g2.toml latch --corner tt"}}
+
+
+def test_logic_figures_are_read_with_their_commands():
+    figures = point.logic(logic_data(), "tt")
+    assert (figures.latch_delay_ns, figures.cin_ff, figures.latch_current_ua) == (12.0, 11.0, 8.0)
+    assert figures.delay_ns == pytest.approx(12.9)
+    assert figures.arbiter_command.endswith("--at dt=20p,-20p")
+    spread = point.latch_spread(logic_data())
+    assert (spread.sigma_mv, spread.samples) == (7.1, 40)
+
+
+def test_every_kit_has_logic_figures_at_every_corner():
+    for kit in ("sky130", "sg13g2"):
+        measured = point.data(kit)
+        for corner in point.CORNERS:
+            assert point.logic(measured, corner).latch_command.endswith(f"--corner {corner}")
+        assert point.latch_spread(measured).samples == 40
+
+
+def test_missing_logic_figures_fail():
+    with pytest.raises(ModelError, match=r"no \[logic.tt\]"):
+        point.logic({}, "tt")
+    measured = logic_data()
+    del measured["logic"]["ss_cold"]
+    with pytest.raises(ModelError, match=r"no \[logic.ss_cold\]"):
+        point.logic(measured, "ss_cold")
+    for name in point.LOGIC_FIGURES + point.LOGIC_COMMANDS:
+        measured = logic_data()
+        del measured["logic"]["tt"][name]
+        with pytest.raises(ModelError, match=name):
+            point.logic(measured, "tt")
+    with pytest.raises(ModelError, match=r"no \[logic_spread\]"):
+        point.latch_spread({})
+    for name in ("trip_sigma_mv", "samples", "command"):
+        measured = logic_data()
+        del measured["logic_spread"][name]
+        with pytest.raises(ModelError, match=name):
+            point.latch_spread(measured)
+
+
+@pytest.mark.parametrize("name, value", [("latch_delay_ns", "12 ns"), ("cin_ff", float("nan")),
+                                         ("latch_current_ua", -8.0), ("enable_clear_ns", 0.0),
+                                         ("arbiter_delay_ns", True), ("trip_mv", float("inf")),
+                                         ("latch_command", 3.0), ("enable_command", " ")])
+def test_garbled_logic_figures_fail(name, value):
+    with pytest.raises(ModelError, match=name):
+        point.logic(logic_data(**{name: value}), "tt")
+
+
+def test_garbled_latch_spread_fails():
+    for name, value in (("trip_sigma_mv", "7.1"), ("trip_sigma_mv", 0.0), ("samples", 40.5), ("command", None)):
+        measured = logic_data()
+        measured["logic_spread"][name] = value
+        with pytest.raises(ModelError, match=name):
+            point.latch_spread(measured)
+
+
+def test_trip_point_below_vdd_is_a_figure():
+    assert point.logic(logic_data(trip_mv=-5.0), "tt").trip_mv == -5.0
+
+
+def test_decision_budget_by_hand_and_just_past_it():
+    choice = point.CHOICES["sg13g2"]
+    slow = point.logic(logic_data(), "tt")
+    # 80 ns less 12 ns of latch, 0.1 ns of clear to output, 0.8 ns of arbiter and the 10 ns margin
+    assert point.decision_budget(choice, slow) == pytest.approx(57.1)
+    assert point.decision_row(choice, slow, 57.1 - 1e-3, 0.1)["meets"]
+    assert not point.decision_row(choice, slow, 57.1 + 1e-3, 0.1)["meets"]
+    longer = point.logic(logic_data(latch_delay_ns=12.0 + 2e-3), "tt")
+    assert not point.decision_row(choice, longer, 57.1 - 1e-3, 0.1)["meets"]
+    assert "the specification's 100 ns" in point.decision_row(choice, slow, 50.0, 0.1)["where"]
+
+
+def test_latch_input_capacitance_loads_the_latch_input():
+    measured = point.data("sg13g2")
+    choice = point.CHOICES["sg13g2"]
+    cin = point.logic(measured, "ss_cold").cin_ff * 1e-15
+    model = point.pump(choice, "ss_cold", measured)
+    assert model.filter_c == pytest.approx(point.mim("sg13g2", choice.filter_c, "ss_cold") + cin, rel=1e-12)
+    assert model.cs_out == choice.cs_out
+    bare = point.pump(replace(choice, filter_r=0.0), "ss_cold", measured)
+    assert bare.filter_c == 0.0 and bare.cs_out == pytest.approx(choice.cs_out + cin, rel=1e-12)
+
+
+def test_latch_current_in_the_energy_by_hand():
+    choice = point.CHOICES["sg13g2"]
+    model = point.pump(choice, "tt")
+    # two sides at 1.2 V for the 80 ns that CLK_SMP is high
+    parts = point.convert(choice, model, 0.3, 8e-6).parts
+    assert parts["latches"] == pytest.approx(2 * 8e-6 * 1.2 * 80e-9, rel=1e-12)
+
+
+# time-gain floor
+
+def test_time_gain_floor_just_above_and_below():
+    assert point.TIME_GAIN_FLOOR_PS_MV == 2.0
+    assert point.time_gain_row("least time gain", 2.0 + 1e-6, "tt")["meets"]
+    assert not point.time_gain_row("least time gain", 2.0 - 1e-6, "tt")["meets"]
+    assert "a timing share of 1 mV" in point.time_gain_row("least time gain", 2.0, "tt")["where"]
+
+
+def test_time_gain_floor_does_not_follow_the_offset_target(monkeypatch):
+    # two levels and no drawn area keep the two studies short
+    monkeypatch.setattr(point, "inputs", lambda choice: [choice.vin_low, choice.vin_high])
+    monkeypatch.setattr(point, "area", lambda choice: (0.0, "no area"))
+    limits = []
+    # at 3 mV the pumps and latches leave no share for timing, at 50 mV a wide one
+    for target in (3.0, 50.0):
+        _, rows, _ = point.study("sg13g2", replace(point.CHOICES["sg13g2"], target_mv=target))
+        gains = [row for row in rows if row["figure"].startswith("least time gain")]
+        assert len(gains) == 2
+        limits += [row["limit"] for row in gains]
+    assert limits == [2.0] * 4
+
+
 # bench scripts
 
 def test_ramp_fit_prints_the_fit(tmp_path):
@@ -247,6 +375,23 @@ def bench_script(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def test_model_data_keeps_all_but_the_logic_sections():
+    data = bench_script("model_data")
+    rest = "# device data\n\n[tt.stage]\ncurrents = [1]\n\n[pump_offset]\n# signoff sim\nlow_vin = 0.3\n"
+    logic = "\n# the latch bench\n# at every corner\n\n[logic.tt]\ntrip_mv = 1\n\n[logic_spread]\nsamples = 40\n"
+    assert data.without_logic(rest) == rest
+    assert data.without_logic(rest + logic) == rest
+    # the chain takes the place of the retired point_ sections, and the comment above the next section stays
+    old = "\n[point_ramp.tt]\n# signoff sim\nvin = [0.1]\n\n[point_pump_offset]\nlow_vin = 0.1\n"
+    chain = ["# the chain", "", "[chain_ramp.tt]", "# signoff sim", "vin = [0.1]"]
+    text = data.replaced(rest + old + logic, data.CHAIN_SECTIONS, chain)
+    assert text == rest + "\n" + "\n".join(chain) + "\n" + logic
+    assert data.replaced(text, data.CHAIN_SECTIONS, chain) == text
+    assert data.replaced(rest, data.CHAIN_SECTIONS, chain) == rest + "\n" + "\n".join(chain) + "\n"
+    assert data.ROW.match("row latch_delay, missed: 11.4647 ns (at most 3) at tt")
+    assert not data.ROW.match("row latch_delay, failed: none at tt")
 
 
 def test_model_data_reads_stress_and_lines(tmp_path):
@@ -309,10 +454,116 @@ def test_drawn_pump_is_told_apart():
     measured = point.data("sg13g2")
     chosen = point.CHOICES["sg13g2"]
     assert point.simulation(drawn, measured)[0] == ""
-    assert point.simulation(chosen, measured)[0] == "point_"
-    assert point.simulation(replace(chosen, hold=2e-12), measured)[0] == "point_"
-    assert point.simulation(replace(chosen, filter_r=60e3), measured)[0] is None
+    assert point.simulation(chosen, measured)[0] == "chain_"
+    # the chain's sampler holds the input, so another hold capacitor is another point
+    for change in ({"hold": 2e-12}, {"filter_r": 60e3}, {"c": 48e-15}, {"vin_high": 0.7}, {"drawing": "pump_pair"}):
+        assert point.simulation(replace(chosen, **change), measured)[0] is None
+    assert point.simulation(chosen, {name: table for name, table in measured.items()
+                                     if not name.startswith("chain_")})[0] is None
     assert point.simulation(point.CHOICES["sky130"], point.data("sky130"))[0] is None
+    assert not any(name.startswith("point_") for name in measured)
+
+
+def test_chosen_sg13g2_point_is_the_drawn_chain():
+    from coincidencetiler.primitives import output_pair, sampler_pair, stage_pair
+    chosen = point.CHOICES["sg13g2"]
+    stage = {**stage_pair.DEFAULTS, **stage_pair.KIT_DEFAULTS["sg13g2"]}
+    output = {**output_pair.DEFAULTS, **output_pair.KIT_DEFAULTS["sg13g2"]}
+    sampler = {**sampler_pair.DEFAULTS, **sampler_pair.KIT_DEFAULTS["sg13g2"]}
+    assert (chosen.diode_w, chosen.diode_l, chosen.c * 1e15) == \
+        pytest.approx((stage["diode_w"], stage["diode_l"], stage["c_ff"]))
+    assert (chosen.switch_w, chosen.switch_l) == pytest.approx((stage["switch_w"], stage["switch_l"]))
+    assert (chosen.cout * 1e15, chosen.filter_c * 1e15) == pytest.approx((output["cout_ff"], output["filter_c_ff"]))
+    assert chosen.hold * 1e15 == pytest.approx(sampler["hold_ff"])
+    deck = (ROOT / "benches" / "chain.sp").read_text()
+    assert chosen.stages == sum(1 for x in deck.splitlines() if x.startswith("Xst") and x.endswith("ct_stage_pair"))
+    assert chosen.drawing == "chain" and point.drawn_chain(chosen)
+    with pytest.raises(ModelError, match="drawing"):
+        point.area(replace(chosen, drawing="nokit"))
+
+
+def chain_data(**changes):
+    """Device data holding the chain sections alone, every corner alike, with changes at tt."""
+    runs = {"vin": [0.1, 0.6], "t_cross_ns": [38.0, 14.6], "least_gain_ps_mv": [24.0, 19.0],
+            "local_gain_ps_mv": [34.0, 150.0], "energy_pj": [11.2, 4.7], "phase_energy_pj": [3.3, 1.4],
+            "hold_droop_mv": [126.0, 29.0]}
+    ramps = {corner: {name: list(values) for name, values in runs.items()} for corner in point.CHAIN_CORNERS}
+    ramps["tt"].update(changes)
+    return {"chain_ramp": ramps, "chain_pump_offset": {"samples": 40, "low_vin": 0.1, "low_sigma_mv": 6.2,
+                                                       "high_vin": 0.6, "high_sigma_mv": 4.5}}
+
+
+def test_chain_figures_are_read():
+    found = point.chain(chain_data())
+    assert found.ramps["ss_cold"]["t_cross_ns"] == [38.0, 14.6]
+    assert (found.low_vin, found.low_sigma_mv, found.high_sigma_mv, found.samples) == (0.1, 6.2, 4.5, 40)
+    spice = point.simulated(chain_data(least_gain_ps_mv=[24.0, 9.5]), "chain_", "the chain")
+    assert (spice.crossing_vin, spice.crossing_ns) == (0.1, 38.0)
+    assert (spice.gain_corner, spice.gain_vin, spice.least_gain_ps_mv) == ("tt", 0.6, 9.5)
+    # a droop of the hold capacitor may be negative, a gain or an energy may not
+    assert point.chain(chain_data(hold_droop_mv=[-1.0, 29.0])).ramps["tt"]["hold_droop_mv"][0] == -1.0
+
+
+def test_every_chain_figure_of_the_device_data_is_read():
+    found = point.chain(point.data("sg13g2"))
+    assert set(found.ramps) == set(point.CHAIN_CORNERS)
+    assert found.ramps["ss_cold"]["vin"][0] == 0.1 and found.samples == 40
+    assert (found.low_vin, found.high_vin) == (0.1, 0.6)
+
+
+def test_missing_chain_figures_fail():
+    with pytest.raises(ModelError, match=r"no \[chain_ramp.tt\]"):
+        point.chain({})
+    measured = chain_data()
+    del measured["chain_ramp"]["ff_cold"]
+    with pytest.raises(ModelError, match=r"no \[chain_ramp.ff_cold\]"):
+        point.chain(measured)
+    for name in ("vin",) + point.CHAIN_FIGURES:
+        measured = chain_data()
+        del measured["chain_ramp"]["tt"][name]
+        with pytest.raises(ModelError, match=name):
+            point.chain(measured)
+    measured = chain_data()
+    del measured["chain_pump_offset"]
+    with pytest.raises(ModelError, match=r"no \[chain_pump_offset\]"):
+        point.chain(measured)
+    for name in ("low_vin", "low_sigma_mv", "high_vin", "high_sigma_mv", "samples"):
+        measured = chain_data()
+        del measured["chain_pump_offset"][name]
+        with pytest.raises(ModelError, match=name):
+            point.chain(measured)
+
+
+@pytest.mark.parametrize("name, value", [("t_cross_ns", [38.0, "14.6 ns"]), ("least_gain_ps_mv", [24.0, -19.0]),
+                                         ("energy_pj", [float("nan"), 4.7]), ("local_gain_ps_mv", 34.0),
+                                         ("phase_energy_pj", []), ("hold_droop_mv", [True, 29.0]),
+                                         ("vin", [0.6, 0.1]), ("t_cross_ns", [38.0])])
+def test_garbled_chain_figures_fail(name, value):
+    with pytest.raises(ModelError, match=name if name != "t_cross_ns" or len(value) != 1 else "length"):
+        point.chain(chain_data(**{name: value}))
+
+
+def test_garbled_chain_offset_fails():
+    for name, value in (("low_sigma_mv", "6.2"), ("high_sigma_mv", 0.0), ("samples", 40.5), ("low_vin", None)):
+        measured = chain_data()
+        measured["chain_pump_offset"][name] = value
+        with pytest.raises(ModelError, match=name):
+            point.chain(measured)
+
+
+def test_chain_rows_of_the_chosen_sg13g2_point():
+    _, rows = point.table("sg13g2")
+    marked = {row["figure"]: row for row in rows if row["figure"].endswith("ngspice")}
+    assert set(marked) == {"decision time, lowest level, ss_cold, ngspice", "pump offset sigma, worse end, tt, ngspice",
+                           "least time gain inside a clock step, ngspice", "energy per conversion, ngspice",
+                           "hold droop at the crossing, tt, ngspice"}
+    assert all(row["gates"] and "chain_ramp on the extracted chain" in row["where"] for row in marked.values())
+    measured = point.data("sg13g2")
+    assert marked["decision time, lowest level, ss_cold, ngspice"]["value"] == \
+        measured["chain_ramp"]["ss_cold"]["t_cross_ns"][0]
+    # the chain's energy with the model's latches and logic
+    energy = marked["energy per conversion, ngspice"]
+    assert "latches" in energy["where"] and energy["value"] > max(measured["chain_ramp"]["ff_cold"]["energy_pj"])
 
 
 def pending_misses():
@@ -376,7 +627,7 @@ def test_unfiltered_time_gain_against_ngspice(kit):
     # least time gain of the drawn pump without a filter at tt, within a factor of 2 of ngspice's
     drawn = point.DRAWN[kit]
     model = replace(point.pump(drawn, "tt"), filter_r=0.0, filter_c=0.0)
-    pairs = [(vin, abs(point.convert(drawn, model, vin).least_gain) * 1e9, spice)
+    pairs = [(vin, abs(point.convert(drawn, model, vin, 0.0).least_gain) * 1e9, spice)
              for vin, spice in point.spice_gains(point.data(kit), "tt")]
     held_or_listed(f"{kit}_unfiltered_time_gain", ratio_misses(pairs, 0.5, 2))
 

@@ -1,9 +1,4 @@
 from coincidencetiler.devices import mim, mos
+from coincidencetiler.record import GENERATORS, generator
 
-GENERATORS = {"nfet": mos.NFET, "pfet": mos.PFET, "mim": mim}
-
-
-def generator(kind):
-    if kind not in GENERATORS:
-        raise ValueError(f"no generator for device kind {kind}")
-    return GENERATORS[kind]
+GENERATORS.update({"nfet": mos.NFET, "pfet": mos.PFET, "mim": mim})

@@ -1,5 +1,4 @@
-from coincidencetiler.geometry import Box, fit, snap, snap_up
-from coincidencetiler.record import pad_enclosure
+from coincidencetiler.geometry import Box, fit, pad_enclosure, snap, snap_up
 
 TERMINALS = ("d", "g", "s", "b")
 

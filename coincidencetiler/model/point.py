@@ -22,17 +22,28 @@ MIM_CORNERS = {"sky130": {"low": (1.78, 0.055, 0.0), "typical": (2.0, 0.15, 0.0)
 RATING = {"sky130": 1.95, "sg13g2": 1.65}
 
 NGSPICE = "pump_ramp on the schematic of the drawn stage and output cells, from an ideal input, no filter"
-POINT_NGSPICE = "pump_point on the schematic of the chosen point with its filter, from an ideal input"
+CHAIN_NGSPICE = "chain_ramp on the extracted chain of the drawn point, from its sampler to the latch input"
+CHAIN_CORNERS = ("tt", "ss_cold", "ff_cold")
+CHAIN_FIGURES = ("t_cross_ns", "least_gain_ps_mv", "local_gain_ps_mv", "energy_pj", "phase_energy_pj",
+                 "hold_droop_mv")
 
 F_VTC = 200e6
 HIGH_TIME = 80e-9
 LEVELS = 32
 DELTA_VIN = 1e-3
 
+# 2 ps of skew and arbiter mismatch over a timing share of 1 mV
+TIME_GAIN_FLOOR_PS_MV = 2.0
+
+LOGIC_FIGURES = ("trip_mv", "latch_delay_ns", "cin_ff", "latch_current_ua", "enable_clk_q_ns", "enable_clear_ns",
+                 "arbiter_delay_ns")
+LOGIC_COMMANDS = ("latch_command", "enable_command", "arbiter_command")
+
 
 @dataclass(frozen=True)
 class Choice:
-    """The operating point of one kit, with the figures that the slice primitives are still to measure."""
+    """The operating point of one kit, with the targets of what no bench measures yet (skew and arbiter mismatch,
+    logic energy); the latch, flip-flop and arbiter figures come from the device data."""
     kit: str
     start: str
     stages: int
@@ -49,11 +60,8 @@ class Choice:
     target_chance: float
     energy_target_pj: float
     area_target_um2: float
-    logic_delay_ns: float
     margin_ns: float
     timing_sigma_ps: float
-    latch_sigma_mv: float
-    latch_current: float
     logic_energy_pj: float
     cs_out: float
     bottom_plate: float
@@ -61,6 +69,7 @@ class Choice:
     filter_c: float
     body: str = "vss"
     series: int = 1
+    drawing: str = "pump_pair"
 
     @property
     def lsb(self):
@@ -72,23 +81,26 @@ DRAWN = {
     "sky130": Choice(kit="sky130", start="held", stages=6, c=96e-15, cout=192e-15, diode_w=2.0, diode_l=1.0,
                      switch_w=1.0, switch_l=0.5,
                      hold=1.0e-12, vin_low=0.3, vin_high=1.1, target_mv=4.5, target_chance=0.99,
-                     energy_target_pj=8.0, area_target_um2=2200.0, logic_delay_ns=5.0, margin_ns=10.0,
-                     timing_sigma_ps=2.0, latch_sigma_mv=2.0, latch_current=2e-6, logic_energy_pj=0.5, cs_out=5e-15,
+                     energy_target_pj=8.0, area_target_um2=2200.0, margin_ns=10.0, timing_sigma_ps=2.0,
+                     logic_energy_pj=0.5, cs_out=5e-15,
                      bottom_plate=0.12, filter_r=50e3, filter_c=40e-15),
     "sg13g2": Choice(kit="sg13g2", start="held", stages=6, c=48e-15, cout=96e-15, diode_w=4.0, diode_l=2.0,
                      switch_w=1.0, switch_l=0.5,
                      hold=0.75e-12, vin_low=0.1, vin_high=0.6, target_mv=3.0, target_chance=0.98,
-                     energy_target_pj=5.0, area_target_um2=2200.0, logic_delay_ns=5.0, margin_ns=10.0,
-                     timing_sigma_ps=2.0, latch_sigma_mv=1.5, latch_current=2e-6, logic_energy_pj=0.3, cs_out=5e-15,
+                     energy_target_pj=5.0, area_target_um2=2200.0, margin_ns=10.0, timing_sigma_ps=2.0,
+                     logic_energy_pj=0.3, cs_out=5e-15,
                      bottom_plate=0.12, filter_r=50e3, filter_c=40e-15),
 }
 
 
-# the operating point of each kit, the best of the attempts on the Hand model page; neither closes every budget
+# the operating point of each kit; neither closes every budget. On sg13g2 it is the drawn chain of ct_stage_pair,
+# ct_output_pair and ct_sampler_pair, whose two reset switches a stage stand in series and whose filter is a
+# transmission gate held on, which the step model takes as the 50 kohm resistor
 CHOICES = {
     "sky130": replace(DRAWN["sky130"], body="source", c=48e-15, cout=96e-15),
-    "sg13g2": replace(DRAWN["sg13g2"], stages=7, cout=64e-15, hold=1e-12, latch_sigma_mv=1.0),
+    "sg13g2": replace(DRAWN["sg13g2"], stages=7, c=96e-15, cout=64e-15, hold=1e-12, switch_l=0.13, drawing="chain"),
 }
+DRAWINGS = ("pump_pair", "chain")
 
 
 def data(kit):
@@ -107,6 +119,72 @@ def section(table, *keys):
             raise ModelError(f"the device data have no [{'.'.join(keys)}]")
         table = table[key]
     return table
+
+
+def figure(table, name, where, positive=True):
+    """A number of the device data; a missing, non-numeric or non-finite one is an error, as is one at or below
+    zero where the figure must be positive."""
+    if name not in table:
+        raise ModelError(f"the device data have no {name} in [{where}]")
+    value = table[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (positive and value <= 0):
+        raise ModelError(f"{name} = {value!r} in [{where}] of the device data is not a "
+                         f"{'positive ' if positive else ''}number")
+    return float(value)
+
+
+def words(table, name, where):
+    value = table.get(name)
+    if not isinstance(value, str) or not value.strip():
+        raise ModelError(f"the device data have no {name} in [{where}]")
+    return value
+
+
+@dataclass(frozen=True)
+class Logic:
+    """The extracted latch, enable flip-flop and arbiter at one corner, with the commands that measured them."""
+    corner: str
+    trip_mv: float
+    latch_delay_ns: float
+    cin_ff: float
+    latch_current_ua: float
+    enable_clk_q_ns: float
+    enable_clear_ns: float
+    arbiter_delay_ns: float
+    latch_command: str
+    enable_command: str
+    arbiter_command: str
+
+    @property
+    def delay_ns(self):
+        """Latch delay, flip-flop clear to output and arbiter delay, one after the other."""
+        return self.latch_delay_ns + self.enable_clear_ns + self.arbiter_delay_ns
+
+
+def logic(measured, corner):
+    where = f"logic.{corner}"
+    table = section(measured, "logic", corner)
+    numbers = {name: figure(table, name, where, positive=name != "trip_mv") for name in LOGIC_FIGURES}
+    commands = {name: words(table, name, where) for name in LOGIC_COMMANDS}
+    return Logic(corner, **numbers, **commands)
+
+
+@dataclass(frozen=True)
+class Spread:
+    sigma_mv: float
+    samples: int
+    command: str
+
+
+def latch_spread(measured):
+    """Sigma of the two latches' trip points, from the fixed seeds of the latch_trip_sigma row at tt."""
+    table = section(measured, "logic_spread")
+    samples = figure(table, "samples", "logic_spread")
+    if samples != int(samples):
+        raise ModelError(f"samples = {table['samples']!r} in [logic_spread] of the device data is not a count")
+    return Spread(figure(table, "trip_sigma_mv", "logic_spread"), int(samples),
+                  words(table, "command", "logic_spread"))
 
 
 def diode(table, w, l, body="vss", series=1):
@@ -167,15 +245,93 @@ def drawn_pump(choice):
     return all(getattr(choice, name) == getattr(drawn, name) for name in PUMP_FIELDS)
 
 
+CHAIN_FIELDS = PUMP_FIELDS + ("filter_r", "filter_c", "hold", "vin_low", "vin_high", "drawing")
+
+
+def drawn_chain(choice):
+    """Whether a choice is the drawn chain that chain_ramp simulates."""
+    chosen = CHOICES[choice.kit]
+    return chosen.drawing == "chain" and all(getattr(choice, name) == getattr(chosen, name) for name in CHAIN_FIELDS)
+
+
 def simulation(choice, measured):
     """The device data's prefix of the ngspice runs of this choice's pump, and words for them, or None."""
     if drawn_pump(choice):
         return "", NGSPICE
-    chosen = CHOICES[choice.kit]
-    fields = PUMP_FIELDS + ("filter_r", "filter_c")
-    if "point_pump_offset" in measured and all(getattr(choice, name) == getattr(chosen, name) for name in fields):
-        return "point_", POINT_NGSPICE
+    if drawn_chain(choice) and any(name.startswith("chain_") for name in measured):
+        return "chain_", CHAIN_NGSPICE
     return None, NGSPICE
+
+
+@dataclass(frozen=True)
+class Chain:
+    """The extracted chain of the drawn point: its runs over the range at three corners and its pump offset."""
+    ramps: dict
+    low_vin: float
+    low_sigma_mv: float
+    high_vin: float
+    high_sigma_mv: float
+    samples: int
+
+
+def chain(measured):
+    """The chain_ramp runs of the device data, every figure a number at every input, gains and energies positive."""
+    ramps = {}
+    for corner in CHAIN_CORNERS:
+        where = f"chain_ramp.{corner}"
+        table = section(measured, "chain_ramp", corner)
+        found = {}
+        for name in ("vin",) + CHAIN_FIGURES:
+            values = table.get(name)
+            if not isinstance(values, list) or not values:
+                raise ModelError(f"the device data have no {name} in [{where}]")
+            found[name] = [figure({name: v}, name, where, positive=name != "hold_droop_mv") for v in values]
+        if len({len(values) for values in found.values()}) != 1:
+            raise ModelError(f"the lists of [{where}] in the device data differ in length")
+        if found["vin"] != sorted(set(found["vin"])):
+            raise ModelError(f"vin in [{where}] of the device data does not rise: {found['vin']}")
+        ramps[corner] = found
+    table = section(measured, "chain_pump_offset")
+    numbers = {name: figure(table, name, "chain_pump_offset")
+               for name in ("low_vin", "low_sigma_mv", "high_vin", "high_sigma_mv", "samples")}
+    if numbers["samples"] != int(numbers["samples"]):
+        raise ModelError(f"samples = {table['samples']!r} in [chain_pump_offset] of the device data is not a count")
+    numbers["samples"] = int(numbers["samples"])
+    return Chain(ramps, **numbers)
+
+
+@dataclass(frozen=True)
+class Simulated:
+    """The ngspice figures that the rows marked ngspice judge, with the words that name their runs."""
+    crossing_vin: float
+    crossing_ns: float
+    low_vin: float
+    low_sigma_mv: float
+    high_vin: float
+    high_sigma_mv: float
+    gain_corner: str
+    gain_vin: float
+    least_gain_ps_mv: float
+    described: str
+    chain: Chain = None
+
+
+def simulated(measured, prefix, described):
+    """The ngspice figures of the drawn pump (prefix "") or of the drawn chain ("chain_")."""
+    if prefix == "chain_":
+        found = chain(measured)
+        ss = found.ramps["ss_cold"]
+        gains = [(corner, vin, gain) for corner, runs in found.ramps.items()
+                 for vin, gain in zip(runs["vin"], runs["least_gain_ps_mv"])]
+        corner, vin, least = extreme(gains, lambda item: item[2], largest=False)
+        return Simulated(ss["vin"][0], ss["t_cross_ns"][0], found.low_vin, found.low_sigma_mv, found.high_vin,
+                         found.high_sigma_mv, corner, vin, least, described, found)
+    ramps = section(measured, prefix + "ramp", "ss_cold")
+    spice = section(measured, prefix + "pump_offset")
+    gains = [(name, vin, gain) for name in CHAIN_CORNERS for vin, gain in spice_gains(measured, name, prefix)]
+    corner, vin, least = extreme(gains, lambda item: item[2], largest=False)
+    return Simulated(ramps["vin"][0], ramps["t_cross_ns"][0], spice["low_vin"], spice["low_sigma_mv"],
+                     spice["high_vin"], spice["high_sigma_mv"], corner, vin, least, described)
 
 
 def spice_gains(measured, corner, prefix=""):
@@ -205,14 +361,21 @@ def gate_scale(choice):
 
 
 def pump(choice, corner, measured=None):
+    """The pump of a choice at a corner, loaded at the latch input (the filter capacitor, or Cout without a
+    filter) by the extracted latch's input capacitance at that corner."""
     measured = measured or data(choice.kit)
     table = section(measured, corner, "stage")
     scale = gate_scale(choice) * choice.series
     cs, to_vss = (value * scale for value in parasitic(choice, section(measured, "node_cap")))
+    latch = logic(measured, corner).cin_ff * 1e-15
+    if choice.filter_r:
+        filter_c, cs_out = mim(choice.kit, choice.filter_c, corner) + latch, choice.cs_out
+    else:
+        filter_c, cs_out = 0.0, choice.cs_out + latch
     return Pump(stages=choice.stages, c=mim(choice.kit, choice.c, corner), cout=mim(choice.kit, choice.cout, corner),
-                cs=cs, cs_to_vss=to_vss, cs_out=choice.cs_out, vdd=CORNER_VDD[choice.kit][corner], f=F_VTC,
+                cs=cs, cs_to_vss=to_vss, cs_out=cs_out, vdd=CORNER_VDD[choice.kit][corner], f=F_VTC,
                 diode=diode(table, choice.diode_w, choice.diode_l, choice.body, choice.series), start=choice.start,
-                filter_r=choice.filter_r, filter_c=mim(choice.kit, choice.filter_c, corner) if choice.filter_r else 0.0)
+                filter_r=choice.filter_r, filter_c=filter_c)
 
 
 @dataclass(frozen=True)
@@ -229,8 +392,9 @@ class Conversion:
     blocking_peak: float
 
 
-def convert(choice, model, vin):
-    """One pump from its start to its crossing, at vin and at vin plus a millivolt for the gains."""
+def convert(choice, model, vin, latch_current):
+    """One pump from its start to its crossing, at vin and at vin plus a millivolt for the gains, with the latch
+    current a side in the energy."""
     first = run(model, vin, 2 * HIGH_TIME, hold=choice.hold, until_crossing=True)
     if first.crossing is None:
         raise ModelError(f"the pump never crosses {model.vdd} V in {2 * HIGH_TIME * 1e9:.0f} ns at vin {vin} V")
@@ -241,7 +405,7 @@ def convert(choice, model, vin):
     clock = 2 * first.clock_charge * model.vdd
     # every plate on the clock side is charged once a period, in both pumps
     plates = 2 * choice.bottom_plate * model.c * model.vdd ** 2 * choice.stages * first.crossing * model.f
-    latch = 2 * choice.latch_current * model.vdd * HIGH_TIME
+    latch = 2 * latch_current * model.vdd * HIGH_TIME
     source = 2 * first.input_charge * vin
     parts = {"clocks": clock, "plates": plates, "latches": latch, "inputs": source,
              "logic": choice.logic_energy_pj * 1e-12}
@@ -261,6 +425,30 @@ def extreme(items, key, largest=True):
         raise ModelError(f"a figure is not a finite number: {values}")
     pick = max if largest else min
     return items[pick(range(len(items)), key=lambda k: values[k])]
+
+
+def judged(name, value, limit, unit, sense, where, gates=True):
+    margin = (limit - value) if sense == "max" else (value - limit)
+    return {"figure": name, "value": value, "limit": limit, "unit": unit, "sense": sense, "margin": margin,
+            "meets": margin >= 0, "where": where, "gates": gates}
+
+
+def decision_budget(choice, slow):
+    """The 80 ns that CLK_SMP is high, less the measured latch, flip-flop and arbiter delays and the margin."""
+    return HIGH_TIME * 1e9 - slow.delay_ns - choice.margin_ns
+
+
+def decision_row(choice, slow, crossing_ns, vin):
+    return judged("decision time, lowest level, ss_cold", crossing_ns, decision_budget(choice, slow), "ns", "max",
+                  f"vin {vin:.3f} V; 80 ns less latch {slow.latch_delay_ns:.2f} ns, flip-flop clear to output "
+                  f"{slow.enable_clear_ns:.3f} ns and arbiter {slow.arbiter_delay_ns:.3f} ns (extracted, "
+                  f"{slow.corner}) and a {choice.margin_ns:g} ns margin; the specification's 100 ns")
+
+
+def time_gain_row(name, gain_ps_mv, where, gates=True):
+    return judged(name, gain_ps_mv, TIME_GAIN_FLOOR_PS_MV, "ps/mV", "min",
+                  f"{where}; the fixed floor of {TIME_GAIN_FLOOR_PS_MV:g} ps/mV, 2 ps of skew and arbiter over a "
+                  "timing share of 1 mV", gates)
 
 
 def inputs(choice, count=6):
@@ -296,17 +484,32 @@ def pump_sigma(choice, measured, model, fit):
     return math.hypot(by_asymptote, by_tau)
 
 
-def area(choice):
-    kit = kits.load(choice.kit)
+def cell_area(kit, name, params):
     from coincidencetiler.primitives import cell
     from coincidencetiler.writers import gds
+    layout = gds.layout(cell(name).build(kit, params))
+    box = layout.top_cell().bbox()
+    return box.width() * box.height() * kit.dbu ** 2
+
+
+def area(choice):
+    """The slice's pump area and its words: the drawn chain's cells, or a ct_pump_pair for each capacitor with the
+    plates of the hold and filter capacitors."""
+    if choice.drawing not in DRAWINGS:
+        raise ModelError(f"unknown drawing {choice.drawing!r}; known: {', '.join(DRAWINGS)}")
+    kit = kits.load(choice.kit)
+    devices = {"diode_w": choice.diode_w, "diode_l": choice.diode_l, "switch_w": choice.switch_w,
+               "switch_l": choice.switch_l}
+    if choice.drawing == "chain":
+        stages = choice.stages * cell_area(kit, "ct_stage_pair", {**devices, "c_ff": choice.c * 1e15})
+        output = cell_area(kit, "ct_output_pair", {**devices, "cout_ff": choice.cout * 1e15,
+                                                   "filter_c_ff": choice.filter_c * 1e15})
+        sampler = cell_area(kit, "ct_sampler_pair", {"hold_ff": choice.hold * 1e15})
+        return stages + output + sampler, (f"{choice.stages} ct_stage_pair {stages:.0f} um2, ct_output_pair "
+                                           f"{output:.0f} um2 and ct_sampler_pair {sampler:.0f} um2, drawn")
     total = 0.0
     for c in [choice.c] * choice.stages + [choice.cout]:
-        params = {"diode_w": choice.diode_w, "diode_l": choice.diode_l, "switch_w": choice.switch_w,
-                  "switch_l": choice.switch_l, "c_ff": c * 1e15}
-        layout = gds.layout(cell("ct_pump_pair").build(kit, params))
-        box = layout.top_cell().bbox()
-        total += box.width() * box.height() * kit.dbu ** 2
+        total += cell_area(kit, "ct_pump_pair", {**devices, "c_ff": c * 1e15})
         # a stack's further diodes, each with a micrometre of margin round its gate, on both sides
         total += 2 * (choice.series - 1) * (choice.diode_w + 2) * (choice.diode_l + 2)
     plates = 0.0
@@ -314,7 +517,7 @@ def area(choice):
         if c:
             side = kit.mim_side_um(c * 1e15)
             plates += 2 * side * side
-    return total, plates
+    return total + plates, f"pump cells {total:.0f} um2 drawn, hold and filter capacitors {plates:.0f} um2 of plate"
 
 
 def study(kit, choice=None):
@@ -323,31 +526,30 @@ def study(kit, choice=None):
         raise ModelError(f"no operating point for kit {kit!r}; known: {', '.join(sorted(CHOICES))}")
     choice = choice or CHOICES[kit]
     measured = data(kit)
+    logics = {corner: logic(measured, corner) for corner in CORNERS}
+    spread = latch_spread(measured)
     rows = []
 
-    def row(name, value, limit, unit, sense, where, gates=True):
-        margin = (limit - value) if sense == "max" else (value - limit)
-        rows.append({"figure": name, "value": value, "limit": limit, "unit": unit, "sense": sense,
-                     "margin": margin, "meets": margin >= 0, "where": where, "gates": gates})
+    def row(*args, **kwargs):
+        rows.append(judged(*args, **kwargs))
 
-    # ngspice ran the drawn pumps and, on sg13g2, the chosen point, and its rows judge no other
+    # ngspice ran the drawn pumps and, on sg13g2, the drawn chain, and its rows judge no other
     prefix, described = simulation(choice, measured)
-    simulated = prefix is not None
-    prefix = prefix or ""
+    gates = prefix is not None
+    spice = simulated(measured, prefix or "", described)
 
     by_corner = {}
     for corner in CORNERS:
         model = pump(choice, corner, measured)
-        by_corner[corner] = (model, [convert(choice, model, vin) for vin in inputs(choice)])
+        current = logics[corner].latch_current_ua * 1e-6
+        by_corner[corner] = (model, [convert(choice, model, vin, current) for vin in inputs(choice)])
 
-    # decision time at the lowest level, ss_cold
+    # decision time at the lowest level, ss_cold, against what the measured delays leave of 80 ns
     model, runs = by_corner["ss_cold"]
-    budget = HIGH_TIME * 1e9 - choice.logic_delay_ns - choice.margin_ns
-    row("decision time, lowest level, ss_cold", runs[0].crossing * 1e9, budget, "ns", "max",
-        f"vin {runs[0].vin:.3f} V; 80 ns less {choice.logic_delay_ns} ns of logic and a {choice.margin_ns} ns margin")
-    ramps = section(measured, prefix + "ramp", "ss_cold")
-    row("decision time, lowest level, ss_cold, ngspice", ramps["t_cross_ns"][0], budget, "ns", "max",
-        f"vin {ramps['vin'][0]} V; {described}", simulated)
+    rows.append(decision_row(choice, logics["ss_cold"], runs[0].crossing * 1e9, runs[0].vin))
+    budget = rows[-1]["limit"]
+    row("decision time, lowest level, ss_cold, ngspice", spice.crossing_ns, budget, "ns", "max",
+        f"vin {spice.crossing_vin:g} V; {described}", gates)
     every = [(corner, c) for corner, (_, cs) in by_corner.items() for c in cs]
     corner, slowest = extreme(every, lambda item: item[1].crossing)
     row("decision time, slowest over corners", slowest.crossing * 1e9, 100.0, "ns", "max",
@@ -359,42 +561,47 @@ def study(kit, choice=None):
     pumps = extreme(sigmas, lambda s: s)
     row("pump offset sigma, worst level, tt", pumps * 1e3, choice.target_mv, "mV", "max",
         "diode pairs of the 40-seed diode_spread run and capacitor pairs of cap_spread, referred for the start")
-    spice = section(measured, prefix + "pump_offset")
-    worst_spice = extreme([spice["low_sigma_mv"], spice["high_sigma_mv"]], lambda s: s)
+    worst_spice = extreme([spice.low_sigma_mv, spice.high_sigma_mv], lambda s: s)
     row("pump offset sigma, worse end, tt, ngspice", worst_spice, choice.target_mv, "mV", "max",
-        f"40 seeds at vin {spice['low_vin']} V ({spice['low_sigma_mv']:.2f} mV) and {spice['high_vin']} V "
-        f"({spice['high_sigma_mv']:.2f} mV); {described}", simulated)
+        f"40 seeds at vin {spice.low_vin:g} V ({spice.low_sigma_mv:.2f} mV) and {spice.high_vin:g} V "
+        f"({spice.high_sigma_mv:.2f} mV); {described}", gates)
 
-    # split: the larger pump figure where ngspice ran this pump, the latch's target, and what is left for timing
-    larger = max(pumps, worst_spice * 1e-3) if simulated else pumps
-    latch = choice.latch_sigma_mv * 1e-3
-    left = choice.target_mv ** 2 * 1e-6 - larger ** 2 - latch ** 2
-    timing_share = math.sqrt(left) if left > 0 else 0.0
-    row("offset left for the timing share", math.copysign(math.sqrt(abs(left)), left) * 1e3, 0.0, "mV", "min",
-        f"target {choice.target_mv} mV less pumps {larger * 1e3:.2f} mV and latches {choice.latch_sigma_mv} mV")
-
-    # time gain floor
-    floor = choice.timing_sigma_ps / timing_share * 1e-3 if timing_share > 0 else math.inf
+    # time gain against the fixed floor
     corner, least = extreme(every, lambda item: abs(item[1].least_gain), largest=False)
-    row("least time gain inside a clock step", abs(least.least_gain) * 1e9, floor, "ps/mV", "min",
-        f"{corner}, vin {least.vin:.3f} V; floor {choice.timing_sigma_ps} ps of skew and arbiter over the "
-        f"timing share")
-    gains = [(name, vin, gain) for name in ("tt", "ss_cold", "ff_cold")
-             for vin, gain in spice_gains(measured, name, prefix)]
-    corner_name, vin, spice_least = extreme(gains, lambda item: item[2], largest=False)
-    row("least time gain inside a clock step, ngspice", spice_least, floor, "ps/mV", "min",
-        f"{corner_name}, vin {vin} V; input gain over the steepest rise in the crossing step; {described}", simulated)
+    rows.append(time_gain_row("least time gain inside a clock step", abs(least.least_gain) * 1e9,
+                              f"{corner}, vin {least.vin:.3f} V"))
+    rows.append(time_gain_row("least time gain inside a clock step, ngspice", spice.least_gain_ps_mv,
+                              f"{spice.gain_corner}, vin {spice.gain_vin:g} V; input gain over the steepest rise in "
+                              f"the crossing step; {described}", gates))
+
+    # the slice: the larger pump figure where ngspice ran this pump, the measured latches, referred one for one
+    # since the held start moves the ramp with its input, and the timing at the least gain
+    larger = max(pumps, worst_spice * 1e-3) if gates else pumps
+    latch = spread.sigma_mv * 1e-3
     timing = choice.timing_sigma_ps * 1e-12 / abs(least.least_gain)
     design_sigma = math.sqrt(larger ** 2 + latch ** 2 + timing ** 2)
     row("offset sigma of the slice, worst level", design_sigma * 1e3, choice.target_mv, "mV", "max",
-        f"pumps {larger * 1e3:.2f}, latches {choice.latch_sigma_mv}, timing {timing * 1e3:.2f} at the least gain")
+        f"pumps {larger * 1e3:.2f}, latches {spread.sigma_mv:.2f} (latch_trip_sigma, {spread.samples} seeds, "
+        f"extracted), timing {timing * 1e3:.2f} at the least gain")
 
     # energy
     corner, costly = extreme([(corner, c) for corner in ("tt", "ff_cold") for c in by_corner[corner][1]],
                              lambda item: item[1].energy)
     row("energy per conversion", costly.energy * 1e12, choice.energy_target_pj, "pJ", "max",
         f"{corner}, vin {costly.vin:.3f} V; "
-        + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in costly.parts.items()))
+        + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in costly.parts.items())
+        + f"; latches at {logics[corner].latch_current_ua:.2f} uA a side, extracted")
+
+    # the chain gives the pumps, their clock gate and the sampler; the latches and logic are the model's
+    if spice.chain:
+        runs = [(corner, vin, energy) for corner in ("tt", "ff_cold")
+                for vin, energy in zip(spice.chain.ramps[corner]["vin"], spice.chain.ramps[corner]["energy_pj"])]
+        corner, vin, energy = extreme(runs, lambda item: item[2])
+        share = by_corner[corner][1][0].parts
+        rest = (share["latches"] + share["logic"]) * 1e12
+        row("energy per conversion, ngspice", energy + rest, choice.energy_target_pj, "pJ", "max",
+            f"{corner}, vin {vin:g} V; chain {energy:.2f} (pumps, clock gate and sampler to the crossing), "
+            f"latches {share['latches'] * 1e12:.2f} and logic {share['logic'] * 1e12:.2f} of the model; {described}")
 
     # stress
     for corner in ("ff_cold", "ff_hot"):
@@ -410,11 +617,15 @@ def study(kit, choice=None):
     droop = extreme(runs_tt, lambda c: c.droop)
     row("hold droop at the crossing, tt", droop.droop * 1e3, (choice.vin_high - choice.vin_low) * 1e3 / 4, "mV",
         "max", f"vin {droop.vin:.3f} V; common to both sides, held under a quarter of the range")
+    if spice.chain:
+        runs = spice.chain.ramps["tt"]
+        vin, sagged = extreme(list(zip(runs["vin"], runs["hold_droop_mv"])), lambda item: item[1])
+        row("hold droop at the crossing, tt, ngspice", sagged, (choice.vin_high - choice.vin_low) * 1e3 / 4, "mV",
+            "max", f"vin {vin:g} V, signal hold capacitor; {described}")
 
     # area
-    pumps_area, hold_area = area(choice)
-    row("slice area, pumps, hold and filter capacitors", pumps_area + hold_area, choice.area_target_um2, "um2",
-        "max", f"pump cells {pumps_area:.0f} um2 drawn, hold and filter capacitors {hold_area:.0f} um2 of plate")
+    drawn_area, parts = area(choice)
+    row("slice area, pumps, hold and filter capacitors", drawn_area, choice.area_target_um2, "um2", "max", parts)
 
     # linearity
     sigma = design_sigma * 1e3
@@ -466,6 +677,8 @@ def stage(choice):
     else:
         diode = "plain nmos diode, body on vss"
     stack = f", {choice.series} in series" if choice.series > 1 else ""
+    if choice.drawing == "chain":
+        return f"{diode}{stack}, two reset switches in series from each node to the hold node"
     return f"{diode}{stack}, switch across each stage"
 
 
@@ -475,20 +688,44 @@ def verdict(row):
     return "yes" if row["meets"] else "NO"
 
 
+def measured_logic(measured):
+    """The latch, flip-flop and arbiter figures that the model takes, by corner, with their commands."""
+    logics = [logic(measured, corner) for corner in CORNERS]
+    spread = latch_spread(measured)
+    lines = ["latch, flip-flop and arbiter of the extracted cells, from the device data [logic.CORNER]: trip point",
+             "above VDD and delay at the ramp's ss_cold slope, input capacitance (added at the latch input), current",
+             "a side before the trip (energy), enable clock and clear to output, arbiter delay 20 ps apart",
+             f"  {'corner':8} {'trip mV':>8} {'latch ns':>9} {'cin fF':>7} {'uA':>6} {'clk-q ns':>9} {'clear ns':>9} "
+             f"{'arbiter ns':>10}"]
+    for f in logics:
+        lines.append(f"  {f.corner:8} {f.trip_mv:8.1f} {f.latch_delay_ns:9.2f} {f.cin_ff:7.2f} "
+                     f"{f.latch_current_ua:6.2f} {f.enable_clk_q_ns:9.3f} {f.enable_clear_ns:9.3f} "
+                     f"{f.arbiter_delay_ns:10.3f}")
+    for name in LOGIC_COMMANDS:
+        forms = sorted({getattr(f, name).replace(f"--corner {f.corner}", "--corner CORNER") for f in logics})
+        lines += [f"  {name.split('_')[0]:8} {form}" for form in forms]
+    lines.append(f"  latch trip sigma {spread.sigma_mv:.2f} mV, tt, {spread.samples} seeds ([logic_spread]): "
+                 f"{spread.command}")
+    return lines
+
+
 def table(kit, choice=None):
     choice, rows, by_corner = study(kit, choice)
-    lines = [f"operating point for {kit}",
+    chained = choice.drawing == "chain"
+    lines = [f"operating point for {kit}{', the drawn chain' if drawn_chain(choice) else ''}",
              f"  stage      {stage(choice)}, started from "
              f"{'the held voltage' if choice.start == 'held' else 'VSS'}",
              f"  N          {choice.stages}",
              f"  C, Cout    {choice.c * 1e15:.0f} fF, {choice.cout * 1e15:.0f} fF",
              f"  diode      {choice.diode_w} um by {choice.diode_l} um, switch {choice.switch_w} um by "
-             f"{choice.switch_l} um",
+             f"{choice.switch_l} um{', two in series' if chained else ''}",
              f"  hold       {choice.hold * 1e15:.0f} fF a side",
-             f"  filter     {choice.filter_r / 1e3:.0f} kohm into {choice.filter_c * 1e15:.0f} fF at the latch input",
+             f"  filter     {choice.filter_r / 1e3:.0f} kohm into {choice.filter_c * 1e15:.0f} fF at the latch input"
+             + (", standing for the drawn transmission gate" if chained else ""),
              f"  range      {choice.vin_low} V to {choice.vin_high} V, LSB {choice.lsb * 1e3:.2f} mV",
-             "",
-             f"{'figure':48} {'value':>10} {'limit':>10} {'margin':>10} unit   meets  where"]
+             ""]
+    lines += measured_logic(data(kit))
+    lines += ["", f"{'figure':48} {'value':>10} {'limit':>10} {'margin':>10} unit   meets  where"]
     for r in rows:
         lines.append(f"{r['figure']:48} {r['value']:10.3f} {r['limit']:10.3f} {r['margin']:10.3f} "
                      f"{r['unit']:6} {verdict(r):5}  {r['where']}")

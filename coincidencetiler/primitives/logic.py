@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from coincidencetiler.devices import generator
 from coincidencetiler.geometry import Box, centred, snap, snap_up
+from coincidencetiler.primitives.common import plate_clearance
 from coincidencetiler.record import Record, Zone
 
 POWER = {"nfet": "VSS", "pfet": "VDD"}
@@ -21,6 +22,15 @@ class Fet:
     d: str
     g: str
     s: str
+
+
+@dataclass(frozen=True)
+class Cap:
+    """One MIM capacitor of the signal half, from the net of its top plate to that of its bottom plate."""
+    name: str
+    c_ff: float
+    top: str
+    bottom: str
 
 
 class Pitches:
@@ -49,6 +59,56 @@ class Pitches:
         self.group_gap = max(nm("implant.space"), nm("well.ndiff_space"), nm("well.ptap_space"), nm("diff.space"))
 
 
+class Drops:
+    """Widths of the connections from the MIM plates down to the metal3 tracks, from the kit's rules.
+
+    Each plate runs down in its own metal to a landing below the capacitor row, where a via stack takes it to
+    the metal above the tracks; a column of that metal drops from there onto the plate's track."""
+
+    def __init__(self, kit, record):
+        nm, grid = kit.nm, kit.grid
+        _, bottom, top = kit.mim_metals
+        self.metal = kit.metals[kit.metals.index("metal3") + 1]
+        self.cut = next(cut for cut, low, high in kit.vias() if (low, high) == ("metal3", self.metal))
+        self.via = nm(f"{self.cut}.size")
+        self.column = snap_up(max(nm(f"{self.metal}.width"), self.via + 2 * nm(f"{self.cut}.above_enclosure")),
+                              2 * grid)
+        self.column_end = nm(f"{self.cut}.above_end")
+        self.track_reach = self.via // 2 + nm(f"{self.cut}.below_end")
+        self.plates = {"top": top, "bottom": bottom}
+        self.enclosure = nm("mim.bottom_enclosure")
+
+        # half sides of what each plate draws at its landing, by metal
+        self.pads = {}
+        for plate, metal in self.plates.items():
+            lower, upper = sorted((metal, self.metal), key=kit.metals.index)
+            pads = {self.metal: self.column // 2}
+            pads[metal] = max(pads.get(metal, 0), snap_up(nm(f"{metal}.width"), 2 * grid) // 2)
+            for cut, low, high in kit.vias():
+                if cut in record.stack_cuts(lower, upper):
+                    for layer in (low, high):
+                        pads[layer] = max(pads.get(layer, 0), record.pad_half(cut, layer))
+            self.pads[plate] = pads
+        self.reach = max(half for pads in self.pads.values() for half in pads.values())
+
+        # the two landings of a capacitor side by side, each metal that both use at its own spacing
+        self.apart = 0
+        for metal in set(self.pads["top"]) & set(self.pads["bottom"]):
+            space = nm(f"{metal}.space")
+            if metal == bottom:
+                space = max(space, nm("mim.bottom_space"))
+            self.apart = max(self.apart, self.pads["top"][metal] + self.pads["bottom"][metal] + space)
+        self.apart = snap_up(self.apart, grid)
+
+        # the landings between the tracks and the row, far enough below the MIMs for the via under a bottom
+        # plate and for the top plate's stack where it passes the bottom plate metal
+        self.above_tracks = nm("metal3.space") + self.reach
+        self.below_mims = self.reach + max(kit.nm_if("mim.unrelated_space"),
+                                           nm("mim.bottom_space") + self.enclosure,
+                                           kit.drawn_nm("mim.down_via_space"))
+        self.gap = max(2 * plate_clearance(kit), nm("mim.space") - 2 * self.enclosure)
+
+
 def core(shapes):
     """The shapes of a device apart from its implants and well, which merge with its neighbours'."""
     found = None
@@ -75,18 +135,32 @@ def partner(net):
     return net
 
 
-def pair(kit, cell, ports, params, fets):
-    """A mirrored pair of transistor circuits in one row a side, NMOS beside the axis and PMOS outside.
+def pair(kit, cell, ports, params, fets, caps=()):
+    """A mirrored pair of transistor circuits in one row a side, NMOS beside the axis and PMOS outside, with
+    their capacitors in a row above the tracks.
 
-    fets hold the signal half. A net named R_ in it belongs to the reference half and crosses the axis in
-    the crossover zone; every other net without a side prefix is shared by both halves."""
+    fets and caps hold the signal half. A net named R_ in it belongs to the reference half and crosses the axis
+    in the crossover zone; every other net without a side prefix is shared by both halves. A gate, plate or PMOS
+    terminal on VSS takes a VSS track, fed up the axis from the NMOS rail."""
     grid = kit.grid
     pitches = Pitches(kit)
     record = Record(cell, kit, list(ports), params=dict(params))
-    crossing = sorted({net for fet in fets for net in (fet.d, fet.g, fet.s) if reference_net(net)})
+    terminals = {net for fet in fets for net in (fet.d, fet.g, fet.s)}
+    plates = {net for cap in caps for net in (cap.top, cap.bottom)}
+    crossing = sorted({net for net in terminals | plates if reference_net(net)})
     for net in crossing:
-        if not any(partner(net) in (fet.d, fet.g, fet.s) for fet in fets):
+        if partner(net) not in terminals | plates:
             raise ValueError(f"{cell}: crossing net {net} has no partner {partner(net)} in the signal half")
+    for cap in caps:
+        if cap.top == cap.bottom:
+            raise ValueError(f"{cell}: {cap.name} has both plates on {cap.top}")
+        for plate in ("top", "bottom"):
+            net = getattr(cap, plate)
+            if net not in terminals and net not in ports and partner(net) not in ports:
+                raise ValueError(f"{cell}: {cap.name} has its {plate} on {net}, which is neither a port nor a "
+                                 f"transistor's net")
+            if net == "VSS" and not any(fet.kind == "nfet" for fet in fets):
+                raise ValueError(f"{cell}: {cap.name} has its {plate} on {net}, which has no track")
 
     # the band about the axis, wide enough for the crossover of each pair of crossing nets
     zone = 3 * pitches.column if crossing else 0
@@ -112,7 +186,7 @@ def pair(kit, cell, ports, params, fets):
             reach = Box(pad.x0, gate.cy - pitches.pad_y // 2, gate.x1, gate.cy - pitches.pad_y // 2 + pitches.pad_y)
             body = core(shapes).union(reach)
             x = min(column_limit - pitches.column - s_col, core_limit - pitches.spacing - body.x1)
-            if kind == "pfet" and fet is group[0]:
+            if kind == "pfet" and fet is group[0] and outer:
                 x = min(x, outer["extent"] - pitches.group_gap - outline.x1)
             x = snap(x, grid)
             y = RAIL - TAP_OVERLAP - terms["b"].y0
@@ -126,8 +200,9 @@ def pair(kit, cell, ports, params, fets):
             extent = min(x + outline.x0 for _, _, outline, x, _ in groups[kind])
             outer = {"columns": column_limit, "extent": min(extent, core_limit)}
 
-    # terminals: supply straps to the tap, the others up on their columns
+    # terminals: supply straps to the tap, the others up on their columns, VSS to its own track from the rail
     top = 0
+    rail = bool(groups["nfet"])
     for kind in ("nfet", "pfet"):
         for fet, device, _, _, _ in groups[kind]:
             tap = record.terminal(device, "b")
@@ -137,14 +212,14 @@ def pair(kit, cell, ports, params, fets):
                 if net == POWER[kind]:
                     record.wire(net, "metal1", Box(strip.x0, tap.y0, strip.x1, strip.y1), "signal")
                     continue
-                if net == POWER["nfet"]:
+                if net == POWER["nfet"] and not rail:
                     raise ValueError(f"{cell}: {fet.name} has its {name} on VSS, which has no track")
                 column = snap(strip.cx, grid)
                 level = snap(strip.y1 - pitches.pad_y // 2, grid)
                 record.wire(net, "metal1", centred(column, level, pitches.pad_x, pitches.pad_y), "signal")
                 stubs.setdefault(net, []).append((column, level))
             gate = record.terminal(device, "g")
-            if fet.g == POWER["nfet"]:
+            if fet.g == POWER["nfet"] and not rail:
                 raise ValueError(f"{cell}: {fet.name} has its gate on VSS, which has no track")
             column = snap(record.terminal(device, "d").cx, grid) - pitches.column
             level = gate.cy
@@ -184,6 +259,24 @@ def pair(kit, cell, ports, params, fets):
             if kind == "nfet":
                 record.wire("", layer, box.mirrored(0))
 
+    # capacitors side by side from the axis band outwards, each plate's column in x
+    drops = Drops(kit, record) if caps else None
+    columns = {}
+    row = []
+    cursor = min(edge, -plate_clearance(kit))
+    for cap in caps:
+        side = kit.mim_side_um(cap.c_ff)
+        _, plate_terms, outline = generator("mim").layout(kit, {"w": side, "l": side})
+        x = snap(cursor - outline.x1, grid)
+        bottom = snap_up(x + outline.x0 + max(drops.pads["bottom"].values()), grid)
+        top_x = max(snap(x + round(side * 1000) // 2, grid), bottom + drops.apart)
+        if top_x + drops.pads["top"][drops.plates["top"]] > x + plate_terms["top"].x1:
+            raise ValueError(f"{cell}: {cap.name} of {side:g} um is too narrow for the columns of both plates")
+        row.append((cap, side, x, {"top": top_x, "bottom": bottom}))
+        for plate, column in row[-1][3].items():
+            columns.setdefault(getattr(cap, plate), []).append(column)
+        cursor = x + outline.x0 - drops.gap
+
     # tracks: each crossing pair takes four, every other net one
     level = snap_up(top + pitches.pitch, grid)
     tracks = {}
@@ -191,7 +284,7 @@ def pair(kit, cell, ports, params, fets):
     for own, other in pairs:
         tracks[("cross", own)] = [level + i * pitches.pitch for i in range(4)]
         level += 4 * pitches.pitch
-    for net in sorted(stubs):
+    for net in sorted(set(stubs) | set(columns)):
         if net in crossing or any(net == own for own, _ in pairs):
             continue
         tracks[net] = level
@@ -206,28 +299,45 @@ def pair(kit, cell, ports, params, fets):
             record.via(net, "via2", column, height, half, bare=True)
 
     def run(net, x0, x1, height, half):
-        reach = pitches.via2 // 2 + pitches.track_end
-        x0, x1 = x0 - reach, x1 + reach
         if x1 - x0 < pitches.least_track:
             x0 -= pitches.least_track - (x1 - x0)
         return record.wire(net, "metal3", Box(x0, height - pitches.track // 2, x1,
                                               height - pitches.track // 2 + pitches.track), half)
 
+    def ends(net):
+        """The track's ends past the columns that rise to it from below and drop onto it from above."""
+        reach = pitches.via2 // 2 + pitches.track_end
+        found = [(column - reach, column + reach) for column, _ in stubs.get(net, [])]
+        found += [(column - drops.track_reach, column + drops.track_reach) for column in columns.get(net, [])]
+        return min(x0 for x0, _ in found), max(x1 for _, x1 in found)
+
+    heights = {}
     drawn = {}
-    for net, points in stubs.items():
-        columns = [column for column, _ in points]
+    for net in list(stubs) + [net for net in sorted(columns) if net not in stubs]:
+        points = stubs.get(net, [])
+        x0, x1 = ends(net)
         if ("cross", net) in tracks or net in crossing:
             own = net if signal_net(net) else partner(net)
             height = tracks[("cross", own)][1 if signal_net(net) else 2]
             rise(net, points, height, "signal")
-            drawn[net] = run(net, min(columns), -zone, height, "signal")
-            continue
-        height = tracks[net]
-        rise(net, points, height, "signal")
-        if signal_net(net):
-            drawn[net] = run(net, min(columns), max(columns), height, "signal")
+            drawn[net] = run(net, x0, -zone + pitches.via2 // 2 + pitches.track_end, height, "signal")
+        elif signal_net(net):
+            height = tracks[net]
+            rise(net, points, height, "signal")
+            drawn[net] = run(net, x0, x1, height, "signal")
         else:
-            drawn[net] = run(net, min(columns), -min(columns), height, "")
+            height = tracks[net]
+            rise(net, points, height, "signal")
+            drawn[net] = run(net, x0, -x0, height, "")
+        heights[net] = height
+
+    # VSS up the axis from the rail to its track
+    if "VSS" in heights:
+        rise("VSS", [(0, RAIL // 2)], heights["VSS"], "")
+
+    if caps:
+        highest = max(max(height) if isinstance(height, list) else height for height in tracks.values())
+        place_caps(record, drops, row, heights, highest - pitches.track // 2 + pitches.track)
 
     record.mirror_half({net: partner(net) for net in record.nets() | set(stubs) if partner(net) != net})
 
@@ -248,10 +358,32 @@ def pair(kit, cell, ports, params, fets):
                                            box.y1))
         else:
             raise ValueError(f"{cell}: port {net} reaches no terminal")
-    record.zone = Zone(edge, -edge, tuple(sorted({net for net in stubs if not signal_net(net)
+    record.zone = Zone(edge, -edge, tuple(sorted({net for net in set(stubs) | set(columns) if not signal_net(net)
                                                   and not reference_net(net)} | {"VSS"} | set(crossing)
                                                  | {partner(net) for net in crossing})))
     return record
+
+
+def place_caps(record, drops, row, heights, tracks_top):
+    """The capacitor row above the tracks, each plate down in its own metal to its landing, through a via stack
+    to the metal above the tracks and down a column of it onto its track."""
+    kit, grid = record.kit, record.kit.grid
+    landing = snap_up(tracks_top + drops.above_tracks, grid)
+    base = snap_up(landing + drops.below_mims, grid)
+    for cap, side, x, columns in row:
+        device = record.device(cap.name, "mim", {"w": side, "l": side}, {"top": cap.top, "bottom": cap.bottom},
+                               x, base, half="signal")
+        edges = {"top": record.terminal(device, "top").y0, "bottom": base - drops.enclosure}
+        for plate, metal in drops.plates.items():
+            net, column = getattr(cap, plate), columns[plate]
+            half = drops.pads[plate][metal]
+            record.wire(net, metal, Box(column - half, landing - half, column + half, edges[plate] + half), "signal")
+            lower, upper = sorted((metal, drops.metal), key=kit.metals.index)
+            record.stack(net, lower, upper, column, landing, "signal")
+            height = heights[net]
+            record.wire(net, drops.metal, Box(column - drops.column // 2, height - drops.via // 2 - drops.column_end,
+                                              column + drops.column // 2, landing), "signal")
+            record.via(net, drops.cut, column, height, "signal", bare=True)
 
 
 def crossover(record, pitches, own, other, heights, zone):

@@ -11,8 +11,11 @@ The cells built so far are the central cells ct_pump_pair (one Dickson pump stag
 slice axis), ct_mim_pair (mirrored columns of MIM units) and ct_pfet_pair (two mirrored PMOS in one n-well), and
 the slice primitives ct_latch_pair (the two latches that trip when their ramp crosses VDD), ct_enable_pair (the
 two enable flip-flops), ct_clock_gate_pair (the gates and drivers of both pumps' phases) and ct_arbiter (the
-cross-coupled NAND pair with its metastability filter), each on SKY130 and on SG13G2 from the same cell code.
-doc/cells.rst describes them, their parameter ranges and their characterisation.
+cross-coupled NAND pair with its metastability filter), and the pump chain's ct_stage_pair (a pump stage with
+its reset switches), ct_output_pair (the output diode, Cout and the filter before the latch) and ct_sampler_pair
+(the sampling switches, hold capacitors and the boosted reset lines), each on SKY130 and on SG13G2 from the same
+cell code. doc/cells.rst describes them, their parameter ranges and their characterisation, and doc/slice.rst
+the pump chain and its benches on SG13G2.
 
 ## Set-up
 
@@ -60,4 +63,4 @@ The project needs `signoff`, the sign-off command of this machine, with the SKY1
 (ihp-sg13g2) kits under PDK_ROOT and the Magic, Netgen, KLayout and ngspice that it calls. `make signoff`
 runs `signoff run` on every configuration in signoff/ (sky130.toml and sg13g2.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which CI prints. The packages named by the design (klayout, numpy,
-pytest, and matplotlib for the plots of doc/plot_ramps.py) are all served by the registry under those names.
+pytest, and matplotlib for the plots of doc/plot_ramps.py and doc/plot_chain.py) are all served by the registry under those names.
