@@ -383,6 +383,13 @@ into every figure above. This is the effect that the design review's finding
 R22 describes: the bottom of the range sits where the first nodes refill from
 VSS.
 
+The stress figure was compared once with the node voltages of the same run
+(``signoff sim signoff/sg13g2.toml chain_stress --corner ff_cold --samples 0
+--at vin_conv=0.1 --at vin_next=0.1``). The post script names stage 1's upper
+switch at 61.57 ns; its chain.raw gives S_BOOST, the switch's gate, at 1.296 V
+and node 1, its source, at -0.658 V at that time, so 1.953 V from gate to
+source and 1.953 V / 1.65 V = 1.184, the figure of the row.
+
 .. list-table:: Stress attempts, chain_stress at ff_cold, lowest level, reset towards the top
    :header-rows: 1
    :widths: 60 40
