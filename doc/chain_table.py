@@ -10,7 +10,7 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # (row, label, how the values at one corner are reduced, format)
 COLUMNS = [
-    ("chain_crossing_low", "crossing, lowest level (ns)", "only", "{:.1f}"),
+    ("chain_crossing", "crossing, lowest level (ns)", "first", "{:.1f}"),
     ("chain_crossing", "crossing, highest level (ns)", "last", "{:.1f}"),
     ("chain_time_gain", "least time gain over the 32 levels (ps/mV)", "least", "{:.2f}"),
     ("chain_energy", "energy, lowest and highest level (pJ)", "both", "{:.1f}"),
@@ -39,24 +39,31 @@ def read(path):
     return values
 
 
+def position(where):
+    """The level of a value, its vref_pos, from the where column."""
+    for item in where.replace(",", " ").split():
+        if item.startswith("vref_pos="):
+            try:
+                return float(item.split("=", 1)[1])
+            except ValueError:
+                break
+    raise TableError(f"no level in '{where}'")
+
+
 def reduce(entries, how):
     numbers = [value for _, value in entries]
-    if how == "only":
-        if len(numbers) != 1:
-            raise TableError(f"expected one value, found {len(numbers)}")
-        return [numbers[0]]
-    if how == "last":
-        return [max(entries, key=lambda item: float(item[0].split("vref_pos=")[1].split()[0]))[1]]
+    if how in ("first", "last", "both"):
+        levels = sorted((position(where), value) for where, value in entries)
+        if len({level for level, _ in levels}) != len(levels):
+            raise TableError("two values at one level")
+        ends = {"first": [levels[0]], "last": [levels[-1]], "both": [levels[0], levels[-1]]}[how]
+        if how == "both" and len(levels) != 2:
+            raise TableError(f"expected one value at each end of the range, found {len(levels)}")
+        return [value for _, value in ends]
     if how == "least":
         return [min(numbers)]
     if how == "greatest":
         return [max(numbers)]
-    if how == "both":
-        low = [value for where, value in entries if "vref_pos=0" in where.split() or where.endswith("vref_pos=0")]
-        high = [value for where, value in entries if where.endswith("vref_pos=1")]
-        if len(low) != 1 or len(high) != 1:
-            raise TableError("expected one value at each end of the range")
-        return [low[0], high[0]]
     raise TableError(f"unknown reduction {how}")
 
 

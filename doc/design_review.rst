@@ -321,9 +321,9 @@ Findings
      - Partly covered. The hand model closes the decision time against 80 ns
        less the latch, flip-flop and arbiter delays measured at ss_cold on the
        extracted primitives and a 10 ns margin, and prints it beside the
-       specification's 100 ns. On SG13G2 the row chain_crossing_low holds the
-       extracted chain's crossing at the lowest level to that budget (54.0 ns)
-       at every corner. The decision_time, energy and decision_short_reset
+       specification's 100 ns. On SG13G2 the row chain_crossing holds the
+       extracted chain's crossing at each of the 32 levels to that budget
+       (54.0 ns) at every corner. The decision_time, energy and decision_short_reset
        rows will hold it on the slice.
    * - R18
      - The bench pump_reset resets one 14 fF node toward an ideal source. With

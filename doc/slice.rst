@@ -272,10 +272,10 @@ Figures
 -------
 
 The table gives the chain's figures at every corner from one ``signoff run
-signoff/sg13g2.toml``, whose rows chain_crossing_low, chain_crossing,
-chain_time_gain, chain_pump_offset, chain_energy, chain_reset and chain_stress
-run the three benches at the 32 levels, at both ends of the range, and after an
-underrange (0 V) and an overrange (0.7 V) conversion towards either end.
+signoff/sg13g2.toml``, whose rows chain_crossing, chain_time_gain,
+chain_pump_offset, chain_energy, chain_reset and chain_stress run the three
+benches at the 32 levels, at both ends of the range, and after an underrange
+(0 V) and an overrange (0.7 V) conversion towards either end.
 
 .. include:: chain_figures_sg13g2.rst
 

@@ -12,7 +12,6 @@ spec.loader.exec_module(chain_table)
 def values(**changes):
     rows = []
     for corner in chain_table.CORNERS:
-        rows.append(("chain_crossing_low", f"{corner} vref_pos=0", 30.0))
         rows += [("chain_crossing", f"{corner} vref_pos={pos}", value) for pos, value in ((0, 30.0), (0.5, 20.0), (1, 12.0))]
         rows += [("chain_time_gain", f"{corner} vref_pos={pos}", value) for pos, value in ((0, 9.0), (1, 8.0))]
         rows += [("chain_energy", f"{corner} vref_pos=0", 11.0), ("chain_energy", f"{corner} vref_pos=1", 6.0)]
@@ -55,6 +54,29 @@ def test_greatest_residue_is_picked_in_either_order(tmp_path, order):
               for conv, value in zip((0.0, 0.7), order)]
     text = chain_table.table(chain_table.read(write(tmp_path / "values.csv", values(chain_reset=resets))))
     assert "     - 0.600\n" in text and "     - 0.400\n" not in text
+
+
+@pytest.mark.parametrize("order", [((0, 30.0), (1, 12.0)), ((1, 12.0), (0, 30.0))])
+def test_crossing_ends_are_picked_by_level_in_either_order(tmp_path, order):
+    # the slower crossing at the lowest level and the faster at the highest, written in both orders, with a
+    # level between them that is neither the least nor the greatest value
+    crossings = [("chain_crossing", f"{corner} vref_pos={pos}", value) for corner in chain_table.CORNERS
+                 for pos, value in (order[0], (0.5, 40.0), order[1])]
+    text = chain_table.table(chain_table.read(write(tmp_path / "values.csv", values(chain_crossing=crossings))))
+    assert "   * - tt\n     - 30.0\n     - 12.0\n" in text and "40.0" not in text
+
+
+def test_value_without_a_level_fails(tmp_path):
+    crossings = [("chain_crossing", f"{corner} vin_conv=0.1", 30.0) for corner in chain_table.CORNERS]
+    with pytest.raises(chain_table.TableError, match="no level"):
+        chain_table.table(chain_table.read(write(tmp_path / "values.csv", values(chain_crossing=crossings))))
+
+
+def test_two_values_at_one_level_fail(tmp_path):
+    energies = [("chain_energy", f"{corner} vref_pos=0", value) for corner in chain_table.CORNERS
+                for value in (11.0, 12.0)]
+    with pytest.raises(chain_table.TableError, match="two values at one level"):
+        chain_table.table(chain_table.read(write(tmp_path / "values.csv", values(chain_energy=energies))))
 
 
 def test_missing_corner_fails(tmp_path):
