@@ -14,14 +14,15 @@ Nine more (R28 to R36) came from a third review, held once the hand model had
 chosen an operating point for each kit. R28 to R31 came from reading its table
 and its page against R26 and the plan, with one probe run at the SKY130 point,
 and R32 to R36 from a reading of the plan, the hand model and the steps that
-follow it. The last nine (R37 to R45) came from a fourth review, of the latch
-and the chain's energy, held once the slice primitives and the SG13G2 pump chain
-had measured figures. R37 to R39 came from reading those figures against the
+follow it. Another nine (R37 to R45) came from a fourth review, of the latch and
+the chain's energy, held once the slice primitives and the SG13G2 pump chain had
+measured figures. R37 to R39 came from reading those figures against the
 budgets, R40 to R43 from a reading of the plan, with its new latch section,
 beside them, and R44 and R45 from two probe runs that are not benches of the
 project, of an auto-zeroed detector on SG13G2 and of one pump of the drawn
-SG13G2 point. The table below gives each finding with the test or run that
-covers it, or the step that will.
+SG13G2 point. R46 came from a run of the extracted SG13G2 cells composed as a
+slice, which is not a bench of the project. The table below gives each finding
+with the test or run that covers it, or the step that will.
 
 The project holds the central cells ct_pump_pair, ct_mim_pair and ct_pfet_pair, the slice primitives
 ct_latch_pair, ct_enable_pair, ct_clock_gate_pair and ct_arbiter, and the pump chain's ct_stage_pair,
@@ -888,6 +889,13 @@ Findings
        from VDD, VIN and VREF, and phase_lift_pc only the charge of the signal
        side's two phases while rising (3.6 pC at tt, lowest level). The SG13G2
        chain chosen again for energy will cover it.
+   * - R46
+     - With the drawn SG13G2 cells, a lowest-level conversion after one at
+       0.7 V decides wrongly 20 mV below VREF at ff_hot. BOOST and RESET stand
+       lower after a high input.
+     - high
+     - Not fixed yet.
+     - Not covered yet.
 
 Second reading of the plan
 --------------------------

@@ -25,10 +25,11 @@ Ports
    * - VIN
      - input
      - Input voltage, tracked while CLK_SMP is low and held from its rising
-       edge
+       edge (from the second conversion after power-up)
    * - VREF
      - input
-     - Threshold of the slice, tracked and held in the same way as VIN
+     - Threshold of the slice, tracked and held in the same way as VIN (from
+       the second conversion after power-up)
    * - CLK_VTC
      - input
      - Pump clock
@@ -111,6 +112,11 @@ cell at every corner.
 
 The 80 ns high time leaves the 20 ns minimum low time at 10 MS/s. The 200 ns
 high time lets a late decision be measured and a missing one be seen.
+
+The first conversion after power-up is not valid and is to be discarded. BOOST
+and RESET are charged only while CLK_SMP is high, so with CLK_SMP low while the
+supply rises the hold capacitors do not track the input before the first rising
+edge.
 
 Pump chain
 ----------
@@ -288,14 +294,18 @@ benches at the 32 levels, at both ends of the range, and after an underrange
    ``doc/plot_chain.py`` draws it from the run's chain.raw). The reference
    side converts 1 mV more.
 
-The crossing at the lowest level at ss_cold, 38.4 ns, and the latch,
-flip-flop and arbiter delays measured at ss_cold on the extracted primitives
-(21.16 ns for the auto-zeroed latch pair, 0.11 ns and 0.82 ns, Hand model page)
-add up to 60.5 ns, inside the 80 ns that CLK_SMP is high less the hand model's
-10 ns margin (70 ns), with 9.5 ns to spare; the specification's decision time is
-100 ns. The reset leaves
-at most 0.067 mV on any node after 20 ns (ss_hot, from an underrange conversion
-towards the top of the range), against 0.5 mV.
+The crossing at the lowest level at ss_cold, 38.4 ns, and the latch, flip-flop
+and arbiter delays measured at ss_cold on the extracted primitives (21.16 ns for
+the auto-zeroed latch pair, 0.11 ns and 0.82 ns, Hand model page) add up to
+60.5 ns, inside the 80 ns that CLK_SMP is high less the hand model's 10 ns
+margin (70 ns), with 9.5 ns to spare; the specification's decision time is
+100 ns. The reset leaves at most 0.067 mV on any node after 20 ns (ss_hot, from
+an underrange conversion towards the top of the range), against 0.5 mV. The
+residue on the nodes is not the whole memory of the previous conversion. With
+the drawn cells, a conversion at the lowest level that follows one near the top
+of the range decides wrongly 20 mV below VREF at ff_hot, because BOOST and RESET
+stand lower after a high input and the first pump pulse comes while RESET is
+still falling (the design review's finding R46).
 
 Two figures are missed and listed in signoff/pending. The energy up to the
 crossing is 5.6 pJ to 15.1 pJ against the 5 pJ target, before the latches and
