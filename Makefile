@@ -119,7 +119,7 @@ VARIANT_sg13g2_ct_sampler_pair_odd = --cell ct_sampler_pair --param sample_wn=8.
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test check-mim signoff clean
+.PHONY: all views test check-mim check-npc signoff clean
 
 all: $(VENV)/built
 	@set -e; $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(PYTHON) -m coincidencetiler build --kit $(kit) --cell $(cell);))
@@ -137,6 +137,12 @@ test: $(VENV)/tested all
 check-mim: KITS = sg13g2
 check-mim: all
 	$(PYTHON) -m coincidencetiler.checks.mim signoff/sg13g2.toml
+
+# the project's own check of npc about each poly contact (licon.15) and of its spacing to the gates (npc.4) on
+# every SKY130 cell; sign-off's SKY130 DRC checks npc about a poly contact only inside areaid:core
+check-npc: KITS = sky130
+check-npc: all
+	$(PYTHON) -m coincidencetiler.checks.npc signoff/sky130.toml
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -33,16 +33,17 @@ about the axis.
 Kit data
 --------
 
-A generator asks for each design rule by its role, such as the contact size, the poly end cap or a metal's
-area, and each kit maps the role to the rule under the name that its own DRC deck reports, with its value and
-the deck that holds it. A role that a kit has no rule for (the local interconnect on SG13G2, the implant to gate
-spacing on SKY130) is listed as absent with the reason, and a generator that asks for it stops with that
-reason. A third kit is therefore kit data only, as long as its layer stack is like one of the two. The tests
-read every value back from the kit's own files: the KLayout deck and Magic's tech file on SKY130, and on SG13G2
-the rule decks, the rule values file sg13g2_tech_default.json that the main deck reads, and Magic's DRC tech
-file for the one rule (MIM.i) that only Magic checks. Where one of the kit's tools reads a layout more strictly
-than the rule states, the kit data also hold that margin with its source, and the generators draw the rule
-and its margin; the one such margin so far is Magic's reading of Via4 on SG13G2 (MIM.i on SG13G2, below).
+A generator asks for each design rule by its role, such as the contact size, the poly end cap or a metal's area,
+and each kit maps the role to the rule under the name that its own DRC deck reports, with its value and the deck
+that holds it. A role that a kit has no rule for (the local interconnect on SG13G2, the implant to gate spacing on
+SKY130) is listed as absent with the reason, and a generator that asks for it stops with that reason. A third kit
+is therefore kit data only, as long as its layer stack is like one of the two. The tests read every value back from
+the kit's own files: the KLayout deck sky130A_mr.drc, the kit's older deck sky130A.lydrc for the npc rules licon.15
+and npc.4 (npc on SKY130, below) and Magic's tech file on SKY130, and on SG13G2 the rule decks, the rule values
+file sg13g2_tech_default.json that the main deck reads, and Magic's DRC tech file for the one rule (MIM.i) that
+only Magic checks. Where one of the kit's tools reads a layout more strictly than the rule states, the kit data
+also hold that margin with its source, and the generators draw the rule and its margin; the one such margin so far
+is Magic's reading of Via4 on SG13G2 (MIM.i on SG13G2, below).
 
 .. list-table::
    :header-rows: 1
@@ -86,14 +87,15 @@ shape or pin has a vertex off the grid.
 Devices
 -------
 
-A transistor is drawn with its gate running vertically, its drain on the left and its source on the right.
-Each side has one column of contacts, the gate contact sits above the diffusion and the body tap below it. The
-gate contact is placed high enough that a via1 landing pad centred on it clears the source and drain strips.
-Between the diffusion and its tap the implants are kept apart as the kit asks. On SKY130 the diffusion's
-implant and the tap's implant meet halfway. On SG13G2 the pSD of a substrate tie stands pSD.j (0.3 um) clear of
-the NMOS gate, and the pSD of a PMOS reaches pSD.i (0.3 um) past its gate and stops pSD.d1 short of its n-well
-tie. A PMOS sits with its tap in an n-well that encloses the diffusion and the tap by the kit's enclosure rules
-and is at least the kit's well width.
+A transistor is drawn with its gate running vertically, its drain on the left and its source on the right. Each
+side has one column of contacts, the gate contact sits above the diffusion and the body tap below it. The gate
+contact is placed high enough that a via1 landing pad centred on it clears the source and drain strips. On SKY130
+the npc about it encloses the contact by 0.1 um (licon.15) and stays 0.09 um (npc.4) clear of the gate, so an NMOS
+gate contact stands at least 0.19 um above the diffusion, as licon.14 also asks. Between the diffusion and its tap
+the implants are kept apart as the kit asks. On SKY130 the diffusion's implant and the tap's implant meet halfway.
+On SG13G2 the pSD of a substrate tie stands pSD.j (0.3 um) clear of the NMOS gate, and the pSD of a PMOS reaches
+pSD.i (0.3 um) past its gate and stops pSD.d1 short of its n-well tie. A PMOS sits with its tap in an n-well that
+encloses the diffusion and the tap by the kit's enclosure rules and is at least the kit's well width.
 
 A MIM capacitor is drawn square. Its bottom plate has a tab on the left where a via takes it down one metal.
 The tab is wide enough to keep that via the kit's spacing from the MIM (capm.8 on SKY130, MIM.i on SG13G2).
@@ -163,6 +165,29 @@ The kit's Magic rules and its KLayout rules disagree on MIM.e. In their drc(full
 placed alone (2.775 um square, from its PCell). The MIM.e of sg13g2_maximal.drc, TopMetal1 spacing to a MIM,
 passes every cell, and that deck run alone on the kit's cmim reports no error of any rule. Sign-off's DRC runs
 the KLayout rules and not Magic's SG13G2 rules, so no row of signoff/pending holds this difference.
+
+npc on SKY130
+~~~~~~~~~~~~~
+
+The nitride poly cut (npc) must enclose every poly contact by 0.1 um (licon.15) and keep 0.09 um from every gate
+(npc.4). The KLayout deck that sign-off's SKY130 DRC runs, sky130A_mr.drc, checks npc about a poly contact only
+inside areaid:core (licon.6, 0.045 um), which no cell of the project draws, and holds no npc.4. Magic ignores npc
+in a GDS that it reads, since it makes its own from the poly contacts when it writes one. The kit's older deck,
+sky130A.lydrc, holds both rules among its front-end rules, which it leaves off unless FEOL is set in it.
+
+The project's own check, ``make check-npc`` (``python -m coincidencetiler.checks.npc signoff/sky130.toml``),
+stands in for both. On every cell of the configuration it reads the built GDS and measures the least enclosure of
+each poly contact (licon over poly) by npc against licon.15, and the least Euclidean spacing from npc to a gate
+(poly over diffusion) against npc.4. A poly contact outside every npc is a fault, and a missing or unreadable GDS,
+or one whose top cell is not the cell, stops it with an error. On the cells as built on 2026-12-24, 47 of the 61
+SKY130 cells hold a poly contact, and every one of them passes with an enclosure of exactly 0.1 um. The least
+spacing to a gate is 0.09 um, on each cell with an NMOS whose gate contact stands at licon.14's 0.19 um.
+
+On the same cells, sky130A.lydrc with FEOL set (in a copy outside the project) flags no front-end rule, and
+sky130A_mr.drc with its front-end, back-end and grid rules on flags nothing. sky130A.lydrc flags m3.3ab and m4.5ab
+(0.4 um from met3 or met4 wider than 3 um) on 17 cells, 82 edge pairs in all. Each pair lies on one line, where
+the wide part of a shape meets a narrower part of the same shape, 0 um apart. The same rules in sky130A_mr.drc
+(m3.3cd and m4.5ab), which find the wide parts edge by edge, flag none of them.
 
 ct_pump_pair
 ------------

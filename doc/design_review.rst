@@ -21,19 +21,23 @@ budgets, R40 to R43 from a reading of the plan, with its new latch section,
 beside them, and R44 and R45 from two probe runs that are not benches of the
 project, of an auto-zeroed detector on SG13G2 and of one pump of the drawn
 SG13G2 point. R46 came from a run of the extracted SG13G2 cells composed as a
-slice, which is not a bench of the project. The table below gives each finding
-with the test or run that covers it, or the step that will.
+slice, which is not a bench of the project, and R47 from a run of the kit's
+older SKY130 KLayout deck, sky130A.lydrc, with its front-end rules on, which
+sign-off's DRC does not run. The table below gives each finding with the test
+or run that covers it, or the step that will.
 
-The project holds the central cells ct_pump_pair, ct_mim_pair and ct_pfet_pair, the slice primitives
-ct_latch_pair, ct_enable_pair, ct_clock_gate_pair and ct_arbiter, and the pump chain's ct_stage_pair,
-ct_output_pair and ct_sampler_pair, all drawn from the same cell code on SKY130 and SG13G2, each with variants at
-the ends of its ranges. ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` run DRC, LVS
-and extraction on every cell and variant, and the pending list holds no DRC, LVS or extraction row for any of
-them. Both also run the benches latch, enable, clock_gate and arbiter on the extracted primitives. The hand model
-and its benches choose an operating point per kit. The chain benches chain_ramp, chain_reset and chain_stress run
-on the extracted chain of the SG13G2 point, and no chain bench runs on SKY130. No slice, half-symmetry or row
-check exists yet, and of the fault patches only mim_via_closer is written, so most findings are not covered yet.
-The latch pair and the SG13G2 chain are to be designed again for R37 to R45.
+The project holds the central cells ct_pump_pair, ct_mim_pair and ct_pfet_pair, the slice primitives ct_latch_pair,
+ct_enable_pair, ct_clock_gate_pair and ct_arbiter, and the pump chain's ct_stage_pair, ct_output_pair and
+ct_sampler_pair, all drawn from the same cell code on SKY130 and SG13G2, each with variants at the ends of its
+ranges. ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` run DRC, LVS and extraction on
+every cell and variant, and the pending list holds no DRC, LVS or extraction row for any of them. Two tool rows
+name rules that sign-off's DRC does not check, MIM.i with the Vmim cuts on SG13G2 and npc on SKY130, and the
+project's own checks stand in for them. Both configurations also run the benches latch, enable, clock_gate and
+arbiter on the extracted primitives. The hand model and its benches choose an operating point per kit. The chain
+benches chain_ramp, chain_reset and chain_stress run on the extracted chain of the SG13G2 point, and no chain bench
+runs on SKY130. No slice, half-symmetry or row check exists yet, and of the fault patches only mim_via_closer and
+npc_enclosure_less are written, so most findings are not covered yet. The latch pair and the SG13G2 chain are to be
+designed again for R37 to R45.
 
 Findings
 --------
@@ -896,6 +900,15 @@ Findings
      - high
      - Not fixed yet.
      - Not covered yet.
+   * - R47
+     - npc that encloses a poly licon by less than licon.15's 0.1 um
+       passes sign-off's SKY130 DRC, whose KLayout deck checks npc only
+       inside areaid:core.
+     - high
+     - npc is drawn 0.1 um about each poly contact, and the contact stands
+       high enough for npc.4 (0.09 um to the gate).
+     - make check-npc, which the tests also run on every built SKY130
+       cell, and the fault npc_enclosure_less.
 
 Second reading of the plan
 --------------------------

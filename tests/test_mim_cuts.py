@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from coincidencetiler import kits
+from coincidencetiler.checks import gds
 from coincidencetiler.checks import mim as check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,14 +28,12 @@ def cut_at(x, y, size=420):
 AT_LIMITS = [("mim", MIM), ("metal6", TOP), cut_at(360, 360), cut_at(1200, 360), via_at(815)]
 
 
-def write(tmp_path, shapes, cell="cell", name="cell.gds", extra_top=None):
+def write(tmp_path, shapes, cell="cell", name="cell.gds"):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
     for role, box in shapes:
         top.shapes(layout.layer(*KIT.layer(role))).insert(db.Box(*box))
-    if extra_top:
-        layout.create_cell(extra_top).shapes(layout.layer(*KIT.layer("mim"))).insert(db.Box(*MIM))
     path = tmp_path / name
     layout.write(str(path))
     return path
@@ -148,27 +147,6 @@ def test_a_cell_without_a_mim_says_so(tmp_path):
     assert check.summary(figures) == "cell: no MIM and no top contact cut, nothing to measure"
 
 
-def test_a_missing_gds_fails(tmp_path):
-    with pytest.raises(check.CheckError, match="is missing"):
-        check.measure(KIT, tmp_path / "none.gds", "cell")
-
-
-@pytest.mark.parametrize("content", [b"", b"not a GDS file\n", b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02"],
-                         ids=["empty", "text", "cut_off"])
-def test_an_unreadable_gds_fails(tmp_path, content):
-    path = tmp_path / "cell.gds"
-    path.write_bytes(content)
-    with pytest.raises(check.CheckError, match="can't be read|holds the top cells"):
-        check.measure(KIT, path, "cell")
-
-
-def test_a_gds_of_another_cell_or_two_tops_fails(tmp_path):
-    with pytest.raises(check.CheckError, match=r"holds the top cells \['other'\]"):
-        check.measure(KIT, write(tmp_path, AT_LIMITS, cell="other"), "cell")
-    with pytest.raises(check.CheckError, match="holds the top cells"):
-        check.measure(KIT, write(tmp_path, AT_LIMITS, extra_top="spare"), "cell")
-
-
 def test_a_slanted_mim_is_an_error(tmp_path):
     layout = db.Layout()
     top = layout.create_cell("cell")
@@ -185,36 +163,6 @@ def test_a_kit_whose_mim_contact_is_a_via_is_refused(tmp_path):
         check.measure(kits.load("sky130"), write(tmp_path, AT_LIMITS), "cell")
 
 
-def config(tmp_path, text):
-    path = tmp_path / "config.toml"
-    path.write_text(text)
-    return path
-
-
-def test_a_configuration_that_cant_serve_fails(tmp_path):
-    with pytest.raises(check.CheckError, match="can't read the configuration"):
-        check.run(tmp_path / "none.toml")
-    with pytest.raises(check.CheckError, match="not valid TOML"):
-        check.run(config(tmp_path, "kit = \n"))
-    with pytest.raises(check.CheckError, match="names the kit 'nokit'"):
-        check.run(config(tmp_path, 'kit = "nokit"\n[library]\ncells = ["cell"]\nlayout = "{cell}.gds"\n'))
-    with pytest.raises(check.CheckError, match="lists no \\[library\\] cells"):
-        check.run(config(tmp_path, 'kit = "ihp-sg13g2"\n'))
-    with pytest.raises(check.CheckError, match="is missing"):
-        check.run(config(tmp_path, f'kit = "ihp-sg13g2"\n[library]\ncells = ["cell"]\n'
-                                   f'layout = "{tmp_path}/{{cell}}.gds"\n'))
-
-
-def test_main_exits_by_its_verdict(tmp_path, capsys):
-    write(tmp_path, AT_LIMITS)
-    write(tmp_path, replaced(AT_LIMITS, 4, via_at(810)), cell="near", name="near.gds")
-    layout = f'layout = "{tmp_path}/{{cell}}.gds"\n'
-    assert check.main([str(config(tmp_path, f'kit = "ihp-sg13g2"\n[library]\ncells = ["cell"]\n{layout}'))]) == 0
-    assert check.main([str(config(tmp_path, f'kit = "ihp-sg13g2"\n[library]\ncells = ["near"]\n{layout}'))]) == 1
-    assert "MIM.i" in capsys.readouterr().out
-    assert check.main([str(tmp_path / "none.toml")]) == 2
-
-
 def built(cell):
     return ROOT / "build" / "sg13g2" / f"{cell}.gds"
 
@@ -224,7 +172,7 @@ def test_every_built_sg13g2_cell_keeps_the_kit_data(monkeypatch):
     monkeypatch.chdir(ROOT)
     lines, count = check.run("signoff/sg13g2.toml")
     assert count == 0, "\n".join(lines)
-    _, cells = check.configuration("signoff/sg13g2.toml")
+    _, cells = gds.configuration("signoff/sg13g2.toml")
     for cell, path in cells:
         figures = check.measure(KIT, path, cell)
         if figures.mims:

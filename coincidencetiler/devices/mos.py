@@ -127,15 +127,19 @@ class Transistor:
         landing = via // 2 + pad_enclosure(kit, via, "via1.below_end", "metal1")[1] - cut // 2
         pad_reach = max(nm("local.contact_end") if local else 0, nm("metal1.contact_end"), landing)
         to_diff = max(nm("contact.poly_diff_space"), kit.nm_if("contact.poly_pdiff_space") if self.well else 0)
+        implant_grow = 0
+        if kit.has_layer("poly_implant"):
+            implant_grow = snap_up(max(nm("poly_implant.contact_enclosure"), (nm("poly_implant.width") - cut + 1) // 2),
+                                   grid)
+            to_diff = max(to_diff, implant_grow + nm("poly_implant.gate_space"))
         contact_y = max(width + to_diff, max(strip_tops) + pad_reach)
         contact = Box(gate_x, contact_y, gate_x + cut, contact_y + cut)
         shapes += [(layer, contact) for layer in cut_layers]
         pad = contact.grown(nm("contact.poly_enclosure"), nm("contact.poly_end"))
         shapes.append(("poly", Box(min(0, pad.x0), pad.y0, max(length, pad.x1), pad.y1)))
         shapes.append(("poly", Box(0, -nm("poly.end_cap"), length, pad.y0)))
-        if kit.has_layer("poly_implant"):
-            grow = snap_up(max(nm("poly_implant.contact_enclosure"), (nm("poly_implant.width") - cut + 1) // 2), grid)
-            shapes.append(("poly_implant", contact.grown(grow)))
+        if implant_grow:
+            shapes.append(("poly_implant", contact.grown(implant_grow)))
         if local:
             shapes.append(("local", contact.grown(0, nm("local.contact_end"))))
         gate_metal = contact.grown(nm("metal1.contact_end"))

@@ -38,6 +38,7 @@ ROLES = {
     "contact.poly_pdiff_space": "poly contact to p+ diffusion spacing",
     "poly_implant.width": "width of the implant over poly contacts",
     "poly_implant.contact_enclosure": "enclosure of a poly contact by its implant",
+    "poly_implant.gate_space": "spacing of the implant over poly contacts to a gate",
     "implant.width": "source and drain implant width",
     "implant.enclosure": "implant enclosure of diffusion or tap outside a well",
     "implant.well_enclosure": "implant enclosure of p+ diffusion in the n-well",

@@ -159,6 +159,7 @@ ABSENT = {
     "local_contact.space": "no local interconnect; Cont lands on Metal1",
     "poly_implant.width": "no implant layer over poly contacts",
     "poly_implant.contact_enclosure": "no implant layer over poly contacts",
+    "poly_implant.gate_space": "no implant layer over poly contacts",
     "metal6.area": "TopMetal1 has no area rule",
     "contact.poly_pdiff_space": "Cnt.e holds for a poly contact beside either diffusion",
     "mim.unrelated_space": "no rule from a MIM to unrelated Metal5 beside MIM.c and the Metal5 spacing",

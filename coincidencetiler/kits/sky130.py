@@ -2,6 +2,8 @@ from coincidencetiler.kits.base import Kit, Rule
 
 MAGIC = "sky130A/libs.tech/magic/sky130A.tech"
 KLAYOUT = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+# front-end rules that sky130A_mr.drc checks only inside areaid:core or not at all
+KLAYOUT_FEOL = "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
 MODELS = "sky130A/libs.tech/combined/continuous/models_capacitors.spice"
 FET_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 CAP_PARAMETERS = "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
@@ -56,7 +58,8 @@ RULES = {
     "contact.diff_enclosure": Rule("licon.5a", 0.04, MAGIC, "diffusion enclosure of licon"),
     "contact.diff_end": Rule("licon.5c", 0.06, MAGIC, "diffusion enclosure of licon in one direction"),
     "contact.tap_end": Rule("licon.7", 0.12, MAGIC, "tap enclosure of licon in one direction"),
-    "poly_implant.contact_enclosure": Rule("licon.6", 0.045, KLAYOUT, "npc enclosure of poly licon"),
+    "poly_implant.contact_enclosure": Rule("licon.15", 0.1, KLAYOUT_FEOL, "npc enclosure of poly licon"),
+    "poly_implant.gate_space": Rule("npc.4", 0.09, KLAYOUT_FEOL, "npc spacing to gate"),
     "contact.poly_enclosure": Rule("licon.8", 0.05, MAGIC, "poly enclosure of licon"),
     "contact.poly_end": Rule("licon.8a", 0.08, MAGIC, "poly enclosure of licon in one direction"),
     "contact.gate_space": Rule("licon.11", 0.055, MAGIC, "diffusion licon to gate spacing"),

@@ -49,6 +49,12 @@ MIM.i on SG13G2):
 
     make check-mim
 
+The project's own check of the npc about each SKY130 poly contact (licon.15, and npc.4 to the gates), which
+sign-off's SKY130 DRC does not check outside areaid:core, builds the SKY130 cells and measures them (Central cells,
+section npc on SKY130):
+
+    make check-npc
+
 The hand model prints the operating point of a kit, with the margin of every budget:
 
     .venv/bin/coincidencetiler model --kit sky130
