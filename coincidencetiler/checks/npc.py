@@ -31,10 +31,11 @@ class Figures:
 
 
 def layers_of(kit):
-    for role in ("poly_implant", "contact", "poly", "diff"):
+    roles = ("poly_implant", "contact", "poly", "diff")
+    for role in roles:
         if not kit.has_layer(role):
             raise CheckError(f"kit {kit.name} has no {role} layer")
-    return {role: kit.layer(role) for role in ("poly_implant", "contact", "poly", "diff")}
+    return {role: kit.layer(role) for role in roles}
 
 
 def measure(kit, path, cell):
